@@ -1,0 +1,143 @@
+Common-mode loop gain through the switched-capacitor CMFB
+
+* Supply, power-down and speed
+vsup vdd 0 {vdd}
+vpd pd 0 0
+vspeed speed 0 {fast*vdd}
+
+* Mid-tap reference, as the ladder leaves it; it also stands for the DAC level
+vmid mid 0 {vcm}
+xrmid mid vocm 0 rppd w=1u l=7.5u m=1 b=0
+xcmid vocm 0 cap_cmim w=36u l=36u m=1
+
+* Bias, OTA and CMFB
+xbias ibias vcms speed pd vdd 0 bias_gen
+xota sump sumn outp outn ctrl vcmref ibias pd vdd 0 ota
+xcmfb outp outn ctrlc vocm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+
+* Amplifying-phase clock levels
+vph1 ph1 0 0
+vph1b ph1b 0 {vdd}
+vph2 ph2 0 {vdd}
+vph2b ph2b 0 0
+
+* Loop break between the CMFB and the OTA control input, Middlebrook voltage and current injection
+vinj ctrlc jc dc 0 ac 1
+iinj 0 jc dc 0 ac 0
+vmx jc ctrl dc 0
+
+* Flip-around feedback: C1 through its switch from the output, C2 to the DAC level
+xs1pn outp ph2 c1p 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xs1pp outp ph2b c1p vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xs1nn outn ph2 c1n 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xs1np outn ph2b c1n vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xc1p c1p sumn cap_cmim w=18.26u l=18.26u m=1
+xc1n c1n sump cap_cmim w=18.26u l=18.26u m=1
+xs2pn vocm ph2 c2p 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xs2pp vocm ph2b c2p vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xs2nn vocm ph2 c2n 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xs2np vocm ph2b c2n vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xc2p c2p sumn cap_cmim w=18.26u l=18.26u m=1
+xc2n c2n sump cap_cmim w=18.26u l=18.26u m=1
+
+* Summing-node switches and wiring, estimated
+xcsp sump 0 cparasitic C=40f
+xcsn sumn 0 cparasitic C=40f
+
+* The reset switches set the summing nodes to vcms in phase 1; here 1 GOhm does it for DC.
+* vtrim cancels the OTA offset, found by bisection, so the outputs sit at the residue zero.
+rsp sump tp 1e9
+rsn sumn tn 1e9
+vtp tp vcms dc 0
+vtn tn vcms dc 0
+
+* Next-stage load: the other bank sampling (C1 + C2) through its switches, and a comparator input
+xslpn outp ph2 lp 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xslpp outp ph2b lp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xslnn outn ph2 ln 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xslnp outn ph2b ln vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xclp lp vcms cap_cmim w=25.8u l=25.8u m=1
+xcln ln vcms cap_cmim w=25.8u l=25.8u m=1
+xcmp outp 0 cap_cmim w=2.6u l=2.6u m=1
+xcmn outn 0 cap_cmim w=2.6u l=2.6u m=1
+
+* The SC CMFB has no DC path, so its output is held through 1 GOhm at its charge-balance level
+rhold ctrlc hold 1e9
+vhold hold 0 dc 0.5
+
+* Start each operating point near the balanced state, away from the latched one
+.nodeset v(outp)={vcm} v(outn)={vcm}
+
+.csparam vcm={vcm}
+
+.control
+set num_threads=1
+setplot const
+let lo = 0
+let hi = 0
+let mid = 0.5
+let trim = 0
+let step = 0
+
+* Find the operating point: ctrl at charge balance, offset trimmed
+echo "finding the operating point"
+repeat 2
+  let const.lo = 0.1
+  let const.hi = 1.0
+  repeat 25
+    let const.mid = (const.lo + const.hi) / 2
+    alter vhold dc = $&const.mid
+    op
+    let balance = const.mid - (v(outp) + v(outn)) / 2 - v(vcmref) + const.vcm
+    if balance > 0
+      let const.hi = const.mid
+    else
+      let const.lo = const.mid
+    end
+  end
+  let const.lo = -0.02
+  let const.hi = 0.02
+  repeat 25
+    let const.trim = (const.lo + const.hi) / 2
+    let const.step = const.trim / 2
+    alter vtp dc = $&const.step
+    let const.step = -const.trim / 2
+    alter vtn dc = $&const.step
+    op
+    if v(outp) - v(outn) > 0
+      let const.hi = const.trim
+    else
+      let const.lo = const.trim
+    end
+  end
+end
+op
+let vod = v(outp) - v(outn)
+let vocm_out = (v(outp) + v(outn)) / 2
+echo "ctrl $&const.mid V, trim $&const.trim V, vod $&vod V, output common mode $&vocm_out V"
+
+* Voltage injection, then current injection
+ac dec 40 1k 2g
+let tv = -v(ctrlc) / v(ctrl)
+set first = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 2g
+
+* Combine the two injections
+let ti = -i(vinj) / i(vmx)
+let tv = {$first}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loopmag = abs(loop)
+let loopdb = db(loop)
+let loopphase = 180 / pi * cph(loop)
+meas ac lowgain find loopdb at = 1e3
+meas ac unity when loopmag = 1 fall = 1
+meas ac phase_at find loopphase at = $&unity
+let margin = 180 + phase_at
+let unity_mhz = unity / 1e6
+echo "loop gain at 1 kHz $&lowgain dB"
+echo "unity_mhz = $&unity_mhz"
+echo "phase_margin_deg = $&margin"
+.endc
+.end

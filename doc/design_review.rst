@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who took no part in it. Each row below is a case that failed on the plan, worked through by hand, with the change that was made and the run that now covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Typical corner, 66 dB OTA gain, 2 mV residue offset: calibration point f lands at 301.7 mV, beyond the 298.3 mV that the same stage can digitise, so K1, K2 and G read 0.66% low (53.5 dB).
+     - serious
+     - The bank that takes a calibration residue samples it on C1 alone, so the first backend cycle has gain G − K and resolves ±2 Vref. Calibration conversions run 13 cycles. The model carries each sample's residue offset.
+     - ``c1only`` word bit in ``phase_gen`` and ``mdac_switches``; convert bench at typical; model sndr row under mismatch (not built yet); logic bench case with ±5 mV residue offsets
+   * - 2
+     - Slow corner, fast speed, 300 mV step with the second pole at 1.73·β·ωu (60 degrees): the two-pole loop leaves 1.08 mV at 24 ns against 0.4 mV.
+     - serious
+     - The OTA is designed for a second pole at 2.3·β·ωu or above at the slow corner. The 60 degree row is a floor, not the target.
+     - settling and ota_loop benches at every corner
+   * - 3
+     - Fast speed, conversion starting at the first edge after ``pd`` falls: the first conversions are amplified while the bias is still rising, so the release-to-valid time is about 580 ns.
+     - serious
+     - The sequencer holds for a wake count W (7 at fast speed) with an idle word, then samples, so the first sampling edge falls 400 to 450 ns after release. The bias is designed to settle in 250 ns.
+     - wake and bias_startup benches at every corner
+   * - 4
+     - vin = +0.28 V: the word for cycle 1 arrives 0.2 ns after the edge that ends cycle 0, before the strobe, so the comparators already see the residue and the code is about 220 LSB off.
+     - serious
+     - ``phase_gen`` latches the word while phase 1 is high, after the strobe. The bridges of the logic run with 0.2 ns, not the 1 ns default.
+     - convert bench, with a level near +full scale
+   * - 5
+     - A 30 ns ``pd`` pulse between clock edges during point f, or ``pd`` with the clock stopped: the logic never sees it and keeps a calibration word that is off by 0.016 in G.
+     - serious
+     - ``pd`` sets an asynchronous flag that aborts the conversion or calibration pass, cleared after the synchronised release. An aborted pass restarts from its first point.
+     - logic testbench cases for a pulse between edges and for a stopped clock
+   * - 6
+     - Slow cold corner with a start-up branch that does not fire: the bias current stays at leakage and "within 10% of final" is true at once.
+     - serious
+     - The start-up figure is printed only when the final current lies in a design window stated by the bench, which also ramps the supply with ``pd`` low.
+     - bias_startup bench at every corner
+   * - 7
+     - Three calibration passes of 14 points at 12 cycles make 25 µs before any level, so a whole-circuit run is about 31 µs and CI about 300 CPU-minutes.
+     - serious
+     - The pass count is a parameter (three in the product, one in transistor runs, none in the wake bench). Whole-circuit benches set their minutes and CI is budgeted at 200 CPU-minutes.
+     - CPU time recorded with the results table of the README
+   * - 8
+     - A fixed nulling resistor set to 1/gm2 at fast speed: at low power the 4:1 bias step moves the zero into the right half-plane and the phase margin falls to 25 to 54 degrees.
+     - serious
+     - The nulling device is a triode transistor biased from the speed-scaled current. Cc of 1.5 pF keeps the OTA noise line in the budget.
+     - ota_loop bench at both speeds and every corner; model sndr with noise from .noise (not built yet)
+   * - 9
+     - An input at +Vref reconstructs to 1024.06 and wraps to code 0.
+     - minor
+     - The code is clamped to 0 and 1023.
+     - logic testbench over-range case
+   * - 10
+     - The logic runs in d_cosim and draws no simulated current, so the supply row misses its share.
+     - minor
+     - The supply row covers the transistor circuit. The datasheet adds the flow's power report.
+     - flow power figure in the datasheet (not built yet)
+   * - 11
+     - Drawing C2 smaller than C1 to keep the edge points in range clips all four of them.
+     - minor
+     - That fallback was removed, because the C1-only sampling of row 1 keeps the edge points in range.
+     - none needed
+   * - 12
+     - The routed logic's clock-to-output at 1.08 V slow can exceed 1 ns, so the word latch first passes the old word in phase 1 and bank A's top plates close again after its sampling edge.
+     - serious
+     - Every sampling top plate is driven by the early phase 2 alone, never in phase 1, so a word that arrives late in phase 1 cannot close a top plate. The latest arrival of the word is the start of phase 2, to be constrained from the clock pin in the logic's flow.
+     - convert bench; the flow's output-delay constraint (not built yet)

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Conversion codes from a whole-circuit record"""
+import argparse
+import sys
+
+import numpy as np
+
+FULL_SCALE_CODES = 1024
+BITS = 10
+
+
+class DataError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    # read an ngspice wrdata file written with wr_vecnames and wr_singlescale
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DataError('cannot read %s: %s' % (path, error))
+    if not header or not rows:
+        raise DataError('%s holds no data' % path)
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise DataError('%s lacks columns %s' % (path, ', '.join(missing)))
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise DataError('%s has a line that is not numbers' % path)
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise DataError('%s has rows of unequal length' % path)
+    return {name: table[:, header.index(name)] for name in columns}
+
+
+COLUMNS = ['time', 'vin', 'top_a', 'boot_en', 'dvalid'] + ['d%d' % bit for bit in range(BITS)]
+
+
+def ideal_code(vin, vref):
+    return FULL_SCALE_CODES / 2 * (1 + vin / vref)
+
+
+def crossings(signal, threshold, rising):
+    above = signal > threshold
+    if rising:
+        return np.flatnonzero(~above[:-1] & above[1:]) + 1
+    return np.flatnonzero(above[:-1] & ~above[1:]) + 1
+
+
+def sampling_edges(data, vdd):
+    # bank A top plates open while its bootstrapped switches track vin
+    half = vdd / 2
+    return [data['time'][i] for i in crossings(data['top_a'], half, False) if data['boot_en'][i] > half]
+
+
+def valid_codes(data, vdd):
+    # dout read in the middle of each dvalid pulse
+    time, half = data['time'], vdd / 2
+    codes = []
+    for index in crossings(data['dvalid'], half, True):
+        ends = crossings(data['dvalid'][index:], half, False)
+        end = index + ends[0] if len(ends) else len(time) - 1
+        at = 0.5 * (time[index] + time[end])
+        code = sum(1 << bit for bit in range(BITS) if np.interp(at, time, data['d%d' % bit]) > half)
+        codes.append((time[index], code))
+    return codes
+
+
+def conversions(data, vdd, latency_ns, period_ns):
+    """Each valid code with the sampling edge and input that made it"""
+    edges = np.array(sampling_edges(data, vdd))
+    codes = valid_codes(data, vdd)
+    if not codes:
+        raise DataError('dvalid is never asserted')
+    result = []
+    for valid_time, code in codes:
+        target = valid_time - latency_ns * 1e-9
+        if len(edges) == 0 or np.min(np.abs(edges - target)) > 0.5 * period_ns * 1e-9:
+            raise DataError('no sampling edge %.1f ns before the code at %.3f us' % (latency_ns, valid_time * 1e6))
+        edge = edges[np.argmin(np.abs(edges - target))]
+        result.append((edge, float(np.interp(edge, data['time'], data['vin'])), code))
+    return result
+
+
+def steady(data, at, span_ns, tolerance):
+    window = np.linspace(at - span_ns * 1e-9, at, 9)
+    return np.ptp(np.interp(window, data['time'], data['vin'])) <= tolerance
+
+
+def worst(rows):
+    if not rows:
+        raise DataError('no conversion on a steady input')
+    return max(rows, key=lambda row: abs(row[-1]))
+
+
+def report_convert(data, args):
+    # codes against the ideal, on steady inputs only
+    lsb = 2 * args.vref / FULL_SCALE_CODES
+    rows = []
+    for edge, vin, code in conversions(data, args.vdd, args.latency_ns, args.period_ns):
+        if steady(data, edge, args.steady_ns, 0.05 * lsb):
+            ideal = ideal_code(vin, args.vref)
+            rows.append((edge, vin, code, ideal, code - ideal))
+    if len(rows) < args.expect:
+        raise DataError('%d conversions on a steady input, %d expected' % (len(rows), args.expect))
+    largest = worst(rows)
+    print('%10s %10s %6s %9s %7s' % ('t_us', 'vin_mV', 'code', 'ideal', 'error'))
+    for edge, vin, code, ideal, error in rows:
+        print('%10.3f %10.2f %6d %9.2f %7.2f' % (edge * 1e6, vin * 1e3, code, ideal, error))
+    print('conversions = %d' % len(rows))
+    print('max_error_lsb = %.3f' % abs(largest[-1]))
+
+
+def report_wake(data, args):
+    # release to the sampling edge of the first code within 1 LSB of the settled one
+    release = crossings(data['pd'], args.vdd / 2, False)
+    if len(release) == 0:
+        raise DataError('pd is never released')
+    released = data['time'][release[-1]]
+    rows = [row for row in conversions(data, args.vdd, args.latency_ns, args.period_ns) if row[0] > released]
+    if len(rows) < args.expect:
+        raise DataError('%d conversions after release, %d expected' % (len(rows), args.expect))
+    settled = rows[-1][2]
+    for edge, vin, code in rows:
+        print('%10.3f %10.2f %6d' % (edge * 1e6, vin * 1e3, code))
+    first = next(row for row in rows if abs(row[2] - settled) <= 1)
+    print('settled_code = %d' % settled)
+    print('valid_ns = %.1f' % ((first[0] - released) * 1e9))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('mode', choices=['convert', 'wake'])
+    parser.add_argument('data')
+    parser.add_argument('--vref', type=float, required=True)
+    parser.add_argument('--vdd', type=float, required=True)
+    parser.add_argument('--latency-ns', type=float, required=True, help='dvalid after the sampling edge')
+    parser.add_argument('--period-ns', type=float, required=True, help='clock period')
+    parser.add_argument('--steady-ns', type=float, default=20.0)
+    parser.add_argument('--expect', type=int, default=1, help='least number of conversions')
+    args = parser.parse_args(argv)
+    columns = COLUMNS + (['pd'] if args.mode == 'wake' else [])
+    try:
+        data = read_wrdata(args.data, columns)
+        if args.mode == 'convert':
+            report_convert(data, args)
+        else:
+            report_wake(data, args)
+    except DataError as error:
+        print('codes: %s' % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

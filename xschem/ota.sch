@@ -1,0 +1,359 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Two-stage Miller OTA, class-AB output} 0 -200 0 0 0.6 0.6 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
+C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
+C {opin.sym} -300 120 0 0 {name=p4 lab=outn}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=ctrl}
+C {opin.sym} -300 200 0 0 {name=p6 lab=vcmref}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=ibias}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=pd}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {bias diode, 10 uA fast / 2.5 uA low power from bias_gen} 60 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M0 l=0.5u w=55u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 30 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 520 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {tail 22x the diode, 220 uA at fast speed} 560 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M1P l=0.4u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 0 {name=l9 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1020 -30 0 0 {name=l11 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=tail}
+T {input pair, 110 uA each, gm1 about 2pi 120 MHz x Cc; body to tail for headroom at slow_cold} 1060 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M1N l=0.4u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 0 {name=l13 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1520 -30 0 0 {name=l15 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1520 0 0 0 {name=l16 sig_type=std_logic lab=tail}
+T {input pair, separate instance from M1P for mismatch} 1560 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MLP l=1u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l17 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2020 30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {fold sink, 130 uA = pair 110 + top 20} 2060 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MLN l=1u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 0 {name=l21 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 2480 0 0 0 {name=l22 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2520 30 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 0 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {fold sink, 130 uA} 2560 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MCAP l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 430 0 0 {name=l27 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 20 400 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {fold cascode, 20 uA} 60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MCAN l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l29 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 480 400 0 0 {name=l30 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 520 430 0 0 {name=l31 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 520 400 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {fold cascode, 20 uA} 560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MPL l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 0 {name=l33 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 400 0 0 {name=l34 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1020 370 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {feeds the sink replica, 1:1} 1060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MRL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 0 {name=l37 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 1480 400 0 0 {name=l38 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 430 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 400 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {sink replica, one finger of MLP} 1560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MRLC l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 0 {name=l41 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1980 400 0 0 {name=l42 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2020 430 0 0 {name=l43 sig_type=std_logic lab=rl}
+C {lab_pin.sym} 2020 400 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {replica cascode, gives MRL the Vds of MLP} 2060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=MPK l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 430 0 0 {name=l45 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2480 400 0 0 {name=l46 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2520 370 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {feeds the cascode bias, 1:1} 2560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRK l=1.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l49 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 830 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {cascode bias diode, W/L 1/4 leaves about 0.2 V across the fold sink} 60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MPC l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 830 0 0 {name=l53 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 480 800 0 0 {name=l54 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 520 770 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 800 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {feeds the CMFB reference replica, 1:1} 560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MRC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 0 {name=l57 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 980 800 0 0 {name=l58 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1020 830 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {CMFB reference, replica of MC1 at its nominal 10 uA} 1060 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MC1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 0 {name=l61 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 1480 800 0 0 {name=l62 sig_type=std_logic lab=ctrl}
+C {lab_pin.sym} 1520 830 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 800 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {CM control input, 10 uA nominal; the PMOS mirror turns its sign so the loop is negative} 1560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MC2 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 830 0 0 {name=l65 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 1980 800 0 0 {name=l66 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 2020 770 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 800 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {CM mirror diode} 2060 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=MC3P l=1u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 830 0 0 {name=l69 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 2480 800 0 0 {name=l70 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 2520 770 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 800 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {top source, 20 uA, 2x MC2, long L for first-stage gain} 2560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MC3N l=1u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l73 sig_type=std_logic lab=xn}
+C {lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 20 1170 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1200 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {top source, 20 uA} 60 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MN2P l=0.8u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 0 {name=l77 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 1200 0 0 {name=l78 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 520 1230 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 1200 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {output NMOS, 100 uA} 560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MP2AP l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1230 0 0 {name=l81 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 980 1200 0 0 {name=l82 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1020 1170 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {fixed output PMOS, 40 uA, sets the class-AB quiescent current} 1060 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MN3P l=0.8u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l85 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 1480 1200 0 0 {name=l86 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1520 1230 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {cross drive, a fifth of MN2 width, so MP2B x 3 gives 0.6 of gm_n2} 1560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MP3P l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=l89 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 1980 1200 0 0 {name=l90 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 2020 1170 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1200 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {cross mirror diode, 20 uA} 2060 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=MP2BP l=0.5u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1230 0 0 {name=l93 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2480 1200 0 0 {name=l94 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 2520 1170 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 1200 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {class-AB PMOS, 3x the diode, 60 uA} 2560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN2N l=0.8u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l97 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 20 1630 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {output NMOS, 100 uA} 60 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1600 0 0 {name=MP2AN l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1630 0 0 {name=l101 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 480 1600 0 0 {name=l102 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 520 1570 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 1600 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {fixed output PMOS, 40 uA} 560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MN3N l=0.8u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l105 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 980 1600 0 0 {name=l106 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1020 1630 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1600 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {cross drive from the other side} 1060 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=MP3N l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1630 0 0 {name=l109 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 1480 1600 0 0 {name=l110 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 1520 1570 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1600 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {cross mirror diode} 1560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=MP2BN l=0.5u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1630 0 0 {name=l113 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1980 1600 0 0 {name=l114 sig_type=std_logic lab=mn}
+C {lab_pin.sym} 2020 1570 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1600 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {class-AB PMOS} 2060 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CCP model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 1570 0 0 {name=l117 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 2500 1630 0 0 {name=l118 sig_type=std_logic lab=outp}
+T {Cc = 1.5 pF, set by the noise budget} 2560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CCN model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l119 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 0 2030 0 0 {name=l120 sig_type=std_logic lab=outn}
+T {Cc = 1.5 pF} 60 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=MZP l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 0 {name=l121 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 480 2000 0 0 {name=l122 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 520 2030 0 0 {name=l123 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 520 2000 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {triode nulling device, Vgs and Vs copy MR2, so R tracks 1/gm2 at both speeds} 560 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2000 0 0 {name=MZN l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=l125 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 980 2000 0 0 {name=l126 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1020 2030 0 0 {name=l127 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1020 2000 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {triode nulling device} 1060 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=MPZ l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2030 0 0 {name=l129 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1480 2000 0 0 {name=l130 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1520 1970 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2000 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {feeds the nulling bias stack, 1:1} 1560 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MR2 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1970 0 0 {name=l133 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1980 2000 0 0 {name=l134 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 2020 2030 0 0 {name=l135 sig_type=std_logic lab=vr1}
+C {lab_pin.sym} 2020 2000 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {stack top, channel length of MZP so the triode device tracks it in weak and strong inversion} 2060 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2000 0 0 {name=MR1 l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1970 0 0 {name=l137 sig_type=std_logic lab=vr1}
+C {lab_pin.sym} 2480 2000 0 0 {name=l138 sig_type=std_logic lab=vr1}
+C {lab_pin.sym} 2520 2030 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 2000 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {stack bottom, copies the xp/xn level} 2560 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CREF model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l141 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 0 2430 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {200 fF holds vcmref against the CMFB charge kicks} 60 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2400 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2430 0 0 {name=l143 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 480 2400 0 0 {name=l144 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 520 2370 0 0 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2400 0 0 {name=l146 sig_type=std_logic lab=vdd}
+T {pd inverter} 560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2400 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 0 {name=l147 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 980 2400 0 0 {name=l148 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1020 2430 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2400 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {pd inverter} 1060 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2400 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2430 0 0 {name=l151 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1480 2400 0 0 {name=l152 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1520 2370 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2400 0 0 {name=l154 sig_type=std_logic lab=vdd}
+T {pd: PMOS gates to vdd} 1560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2430 0 0 {name=l155 sig_type=std_logic lab=cmd}
+C {lab_pin.sym} 1980 2400 0 0 {name=l156 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2020 2370 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 2400 0 0 {name=l158 sig_type=std_logic lab=vdd}
+T {pd} 2060 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2400 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2430 0 0 {name=l159 sig_type=std_logic lab=mp}
+C {lab_pin.sym} 2480 2400 0 0 {name=l160 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2520 2370 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 2400 0 0 {name=l162 sig_type=std_logic lab=vdd}
+T {pd} 2560 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 0 {name=l163 sig_type=std_logic lab=mn}
+C {lab_pin.sym} -20 2800 0 0 {name=l164 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 20 2770 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2800 0 0 {name=l166 sig_type=std_logic lab=vdd}
+T {pd} 60 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2800 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2770 0 0 {name=l167 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 480 2800 0 0 {name=l168 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 520 2830 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 2800 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {pd: NMOS gates to vss} 560 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2800 0 0 {name=MS14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2770 0 0 {name=l171 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 980 2800 0 0 {name=l172 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1020 2830 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2800 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {pd} 1060 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2770 0 0 {name=l175 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1480 2800 0 0 {name=l176 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 2830 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 2800 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {pd} 1560 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2800 0 0 {name=MS7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2770 0 0 {name=l179 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 1980 2800 0 0 {name=l180 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 2830 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 2800 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {pd} 2060 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2800 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 2770 0 0 {name=l183 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 2480 2800 0 0 {name=l184 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2520 2830 0 0 {name=l185 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 2800 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {pd} 2560 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MS9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l187 sig_type=std_logic lab=xn}
+C {lab_pin.sym} -20 3200 0 0 {name=l188 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 3230 0 0 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3200 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {pd} 60 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=MS10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 0 {name=l191 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 480 3200 0 0 {name=l192 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 520 3230 0 0 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 3200 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {pd: keeps the Cc plates from floating} 560 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=MS11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3170 0 0 {name=l195 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 980 3200 0 0 {name=l196 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1020 3230 0 0 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3200 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {pd} 1060 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=MS12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 0 {name=l199 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1480 3200 0 0 {name=l200 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 3230 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 3200 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {pd: outputs to vss} 1560 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3200 0 0 {name=MS13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 0 {name=l203 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1980 3200 0 0 {name=l204 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 3230 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 3200 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {pd} 2060 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 3200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2500 3170 0 0 {name=l207 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 2500 3230 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {wire estimate, summing node} 2560 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 3570 0 0 {name=l209 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 0 3630 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {wire estimate, summing node} 60 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 3600 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 500 3570 0 0 {name=l211 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 500 3630 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {wire estimate, local} 560 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 3600 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 3570 0 0 {name=l213 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1000 3630 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {wire estimate, local} 1060 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 3600 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 3570 0 0 {name=l215 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1500 3630 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {wire estimate, output crosses the core} 1560 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 3600 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 3570 0 0 {name=l217 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2000 3630 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {wire estimate, output crosses the core} 2060 3510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3600 0 0 {name=MS15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 3570 0 0 {name=l219 sig_type=std_logic lab=ctrl}
+C {lab_pin.sym} 2480 3600 0 0 {name=l220 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2520 3630 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 3600 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {pd: CMFB sense capacitors start from zero charge at release} 2560 3510 0 0 0.2 0.2 {}
