@@ -29,9 +29,12 @@ include rtl/rtl.mk
 # Main jobs
 typ: all
 	signoff sim $(CONFIG) convert --corner typ
+	@cat build/signoff/flowcal_adc.sim.convert/spec/convert/typ/post.log
 
 wake: all
-	signoff sim $(CONFIG) wake --corner $(CORNER) --at fast=$(if $(filter lp,$(MODE)),0,1)
+	@test "$(MODE)" = fast || { echo "wake: only MODE=fast is benched"; exit 1; }
+	signoff sim $(CONFIG) wake --corner $(CORNER)
+	@cat build/signoff/flowcal_adc.sim.wake/spec/wake/$(CORNER)/post.log
 
 # Tests and sign-off
 test: all logic-test

@@ -35,7 +35,7 @@ def read_wrdata(path, columns):
     return {name: table[:, header.index(name)] for name in columns}
 
 
-COLUMNS = ['time', 'vin', 'top_a', 'boot_en', 'dvalid'] + ['d%d' % bit for bit in range(BITS)]
+COLUMNS = ['time', 'vin', 'clk', 'top_a', 'boot_en', 'dvalid'] + ['d%d' % bit for bit in range(BITS)]
 
 
 def ideal_code(vin, vref):
@@ -68,8 +68,18 @@ def valid_codes(data, vdd):
     return codes
 
 
-def conversions(data, vdd, latency_ns, period_ns):
+def clock_period(data, vdd):
+    rises = data['time'][crossings(data['clk'], vdd / 2, True)]
+    if len(rises) < 3:
+        raise DataError('the clock has fewer than three rising edges')
+    return float(np.median(np.diff(rises)))
+
+
+def conversions(data, vdd, latency_cycles):
     """Each valid code with the sampling edge and input that made it"""
+    period = clock_period(data, vdd)
+    latency_ns = latency_cycles * period * 1e9
+    period_ns = period * 1e9
     edges = np.array(sampling_edges(data, vdd))
     codes = valid_codes(data, vdd)
     if not codes:
@@ -99,7 +109,7 @@ def report_convert(data, args):
     # codes against the ideal, on steady inputs only
     lsb = 2 * args.vref / FULL_SCALE_CODES
     rows = []
-    for edge, vin, code in conversions(data, args.vdd, args.latency_ns, args.period_ns):
+    for edge, vin, code in conversions(data, args.vdd, args.latency_cycles):
         if steady(data, edge, args.steady_ns, 0.05 * lsb):
             ideal = ideal_code(vin, args.vref)
             rows.append((edge, vin, code, ideal, code - ideal))
@@ -119,7 +129,7 @@ def report_wake(data, args):
     if len(release) == 0:
         raise DataError('pd is never released')
     released = data['time'][release[-1]]
-    rows = [row for row in conversions(data, args.vdd, args.latency_ns, args.period_ns) if row[0] > released]
+    rows = [row for row in conversions(data, args.vdd, args.latency_cycles) if row[0] > released]
     if len(rows) < args.expect:
         raise DataError('%d conversions after release, %d expected' % (len(rows), args.expect))
     settled = rows[-1][2]
@@ -136,8 +146,7 @@ def main(argv=None):
     parser.add_argument('data')
     parser.add_argument('--vref', type=float, required=True)
     parser.add_argument('--vdd', type=float, required=True)
-    parser.add_argument('--latency-ns', type=float, required=True, help='dvalid after the sampling edge')
-    parser.add_argument('--period-ns', type=float, required=True, help='clock period')
+    parser.add_argument('--latency-cycles', type=float, required=True, help='clock cycles from the sampling edge to dvalid')
     parser.add_argument('--steady-ns', type=float, default=20.0)
     parser.add_argument('--expect', type=int, default=1, help='least number of conversions')
     args = parser.parse_args(argv)

@@ -13,18 +13,19 @@ xbootn vdd vss vinn vinan boot_en bootstrap_switch
 
 * Stage
 xcore vdd vss outp outn vinap vinan refp refn vcm vcms ibias pd
-+ top_a sum_a b1out_a b2out_a b1pos_a b1neg_a b1mid_a b2pos_a b2neg_a b2mid_a
-+ top_b sum_b b1out_b b2out_b b1pos_b b1neg_b b1mid_b b2pos_b b2neg_b b2mid_b
-+ bin_a rst ph1 ph1b ph2 ph2b mdac_core
++ top_a sum_a top_b sum_b
++ b1out_a_b b2out_a_b b1pos_a_b b1neg_a_b b1mid_a_b b2pos_a_b b2neg_a_b b2mid_a_b
++ b1out_b_b b2out_b_b b1pos_b_b b1neg_b_b b1mid_b_b b2pos_b_b b2neg_b_b b2mid_b_b
++ bin_a_b ph1 ph1b ph2 ph2b mdac_core
 
 * Sub-ADC
 xsub vdd vss vinp vinn outp outn selvin selvinb strobe vtp vtn hi lo subadc
 
 * Phases, word latch and switch drivers
 xphase vdd vss clk w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 hi lo
-+ top_a sum_a b1out_a b2out_a b1pos_a b1neg_a b1mid_a b2pos_a b2neg_a b2mid_a
-+ top_b sum_b b1out_b b2out_b b1pos_b b1neg_b b1mid_b b2pos_b b2neg_b b2mid_b
-+ bin_a rst boot_en strobe selvin selvinb ph1 ph1b ph2 ph2b phase_gen
++ top_a sum_a b1out_a_b b2out_a_b b1pos_a_b b1neg_a_b b1mid_a_b b2pos_a_b b2neg_a_b b2mid_a_b
++ top_b sum_b b1out_b_b b2out_b_b b1pos_b_b b1neg_b_b b1mid_b_b b2pos_b_b b2neg_b_b b2mid_b_b
++ bin_a_b boot_en strobe selvin selvinb ph1 ph1b ph2 ph2b phase_gen
 
 * Wire estimates, nets that run between blocks
 xwire_outp outp vss cparasitic C=30f

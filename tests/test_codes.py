@@ -26,6 +26,7 @@ def write_record(path, levels, code_of, release_ns=None):
     time = np.arange(0, CONVERSION_NS * (len(levels) + 2), 0.5) * 1e-9
     columns = {name: np.zeros_like(time) for name in codes.COLUMNS + ['pd']}
     columns['time'] = time
+    columns['clk'] = VDD * (((time * 1e9) % PERIOD_NS) < PERIOD_NS / 2)
     if release_ns is not None:
         columns['pd'][time < release_ns * 1e-9] = VDD
     for index, level in enumerate(levels):
@@ -47,8 +48,8 @@ def write_record(path, levels, code_of, release_ns=None):
 
 
 def run(capsys, mode, path, *extra):
-    status = codes.main([mode, str(path), '--vref', str(VREF), '--vdd', str(VDD), '--latency-ns', str(LATENCY_NS),
-                         '--period-ns', str(PERIOD_NS)] + list(extra))
+    status = codes.main([mode, str(path), '--vref', str(VREF), '--vdd', str(VDD),
+                         '--latency-cycles', str(LATENCY_NS / PERIOD_NS)] + list(extra))
     return status, capsys.readouterr()
 
 
@@ -93,8 +94,8 @@ def test_offset_of_three_codes(tmp_path, capsys):
 def test_wrong_latency_fails(tmp_path, capsys):
     path = tmp_path / 'latency.txt'
     write_record(path, LEVELS, lambda index, vin: exact(vin))
-    status = codes.main(['convert', str(path), '--vref', str(VREF), '--vdd', str(VDD), '--latency-ns',
-                         str(LATENCY_NS - 250), '--period-ns', str(PERIOD_NS)])
+    status = codes.main(['convert', str(path), '--vref', str(VREF), '--vdd', str(VDD), '--latency-cycles',
+                         str((LATENCY_NS - 250) / PERIOD_NS)])
     assert status != 0
 
 

@@ -32,84 +32,84 @@ C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CRN model=cap_cmim w=8.16u l=8.16u m
 C {lab_pin.sym} 1500 -30 0 0 {name=l7 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1500 30 0 0 {name=l8 sig_type=std_logic lab=bn}
 T {refresh cap 100 fF} 1560 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=S1AN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=S1AN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l9 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1980 0 0 0 {name=l10 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 2020 30 0 0 {name=l11 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 2020 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {phase 1: Cr to vocm and vcmref, minimum switches} 2060 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=S1AP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {phase 1: Cr to vocm and vcmref; 4x minimum width so the charge transfers at mid-rail at slow_cold} 2060 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=S1AP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 0 {name=l13 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 2480 0 0 0 {name=l14 sig_type=std_logic lab=ph1b}
 C {lab_pin.sym} 2520 -30 0 0 {name=l15 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 2520 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=S1BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=S1BN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l17 sig_type=std_logic lab=bp}
 C {lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 20 430 0 0 {name=l19 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 20 400 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=S1BP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=S1BP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 430 0 0 {name=l21 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 480 400 0 0 {name=l22 sig_type=std_logic lab=ph1b}
 C {lab_pin.sym} 520 370 0 0 {name=l23 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 520 400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=S1CN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=S1CN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l25 sig_type=std_logic lab=an}
 C {lab_pin.sym} 980 400 0 0 {name=l26 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 1020 430 0 0 {name=l27 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 1020 400 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=S1CP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=S1CP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 0 {name=l29 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1480 400 0 0 {name=l30 sig_type=std_logic lab=ph1b}
 C {lab_pin.sym} 1520 370 0 0 {name=l31 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 1520 400 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=S1DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=S1DN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l33 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1980 400 0 0 {name=l34 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 2020 430 0 0 {name=l35 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 2020 400 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=S1DP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=S1DP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 430 0 0 {name=l37 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2480 400 0 0 {name=l38 sig_type=std_logic lab=ph1b}
 C {lab_pin.sym} 2520 370 0 0 {name=l39 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 2520 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=S2AN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=S2AN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l41 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -20 800 0 0 {name=l42 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 20 830 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 800 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {phase 2: Cr across Cs} 60 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=S2AP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=S2AP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 830 0 0 {name=l45 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 480 800 0 0 {name=l46 sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 520 770 0 0 {name=l47 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 800 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=S2BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=S2BN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l49 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 980 800 0 0 {name=l50 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 1020 830 0 0 {name=l51 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1020 800 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=S2BP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=S2BP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 830 0 0 {name=l53 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1480 800 0 0 {name=l54 sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 1520 770 0 0 {name=l55 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 1520 800 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=S2CN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=S2CN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l57 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1980 800 0 0 {name=l58 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 2020 830 0 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2020 800 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=S2CP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 800 0 0 {name=S2CP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 830 0 0 {name=l61 sig_type=std_logic lab=an}
 C {lab_pin.sym} 2480 800 0 0 {name=l62 sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 2520 770 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2520 800 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=S2DN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=S2DN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l65 sig_type=std_logic lab=bn}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 20 1230 0 0 {name=l67 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 20 1200 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=S2DP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=S2DP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1230 0 0 {name=l69 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 480 1200 0 0 {name=l70 sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 520 1170 0 0 {name=l71 sig_type=std_logic lab=ctrl}

@@ -189,14 +189,14 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l114 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 2020 1570 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 1600 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {class-AB PMOS} 2060 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CCP model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CCP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1570 0 0 {name=l117 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 2500 1630 0 0 {name=l118 sig_type=std_logic lab=outp}
-T {Cc = 1.5 pF, set by the noise budget} 2560 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CCN model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+T {Cc = 1.0 pF for bandwidth at the slow corner, 0.2 dB of SNDR against 1.5 pF} 2560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CCN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l119 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 0 2030 0 0 {name=l120 sig_type=std_logic lab=outn}
-T {Cc = 1.5 pF} 60 1910 0 0 0.2 0.2 {}
+T {Cc = 1.0 pF} 60 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=MZP l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 0 {name=l121 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 480 2000 0 0 {name=l122 sig_type=std_logic lab=vz}

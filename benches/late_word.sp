@@ -1,0 +1,62 @@
+flowcal_adc residue with the control word late in phase 1
+.include $ROOT/spice/flowcal_adc_analog.spice
+.include $ROOT/spice/mdac_core.spice
+.include $ROOT/spice/subadc.spice
+
+* Supplies and bench reference
+vdd vdd 0 {vdd}
+vrefp refp_src 0 {vcm + vref/2}
+vrefn refn_src 0 {vcm - vref/2}
+rrefp refp_src refp 10
+rrefn refn_src refn 10
+
+* Input at +Vref/2 through the source impedance, so code 0 gives a +Vref residue
+vinp vinp_src 0 {vcm + vref/4}
+vinn vinn_src 0 {vcm - vref/4}
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+cinp vinp 0 2p
+cinn vinn 0 2p
+
+* Clock: 20 MHz
+.param t0=400n tr=0.2n
+vclk clk 0 pulse(0 {vdd} {t0-100n} {tr} {tr} {25n-tr} 50n)
+vpd pd 0 0
+vspeed speed 0 {vdd}
+
+* Control word tw after each rising edge: 0.2 ns as the bridges give it, then late in phase 1
+.param tw=0.2n
+vtrk w0 0 pwl(0 0 {t0+tw} 0 {t0+tw+0.1n} {vdd} {t0+50n+tw} {vdd} {t0+50n+tw+0.1n} 0)
+vamp w4 0 pwl(0 0 {t0+50n+tw} 0 {t0+50n+tw+0.1n} {vdd})
+vres w6 0 pwl(0 0 {t0+50n+tw} 0 {t0+50n+tw+0.1n} {vdd})
+vforce w8 0 pwl(0 0 {t0+50n+tw} 0 {t0+50n+tw+0.1n} {vdd})
+vsel w11 0 pwl(0 0 {t0+tw} 0 {t0+tw+0.1n} {vdd} {t0+50n+tw} {vdd} {t0+50n+tw+0.1n} 0)
+vzero wz 0 0
+
+xdut vdd 0 vinp vinn refp refn clk pd speed
++ w0 wz wz wz w4 wz w6 wz w8 wz wz w11 hi lo flowcal_adc_analog
+
+.control
+set num_threads=1
+save v(xdut.outp) v(xdut.outn)
+
+* Word 0.2 ns after the edge
+tran 1n 510n
+let residue = v(xdut.outp) - v(xdut.outn)
+meas tran on_time find residue at=499n
+
+* Word 10 ns after the edge, halfway through phase 1
+alterparam tw = 10n
+reset
+tran 1n 510n
+let residue = v(xdut.outp) - v(xdut.outn)
+meas tran late find residue at=499n
+
+let on_time_mv = 1000 * tran1.on_time
+let late_mv = 1000 * late
+let error_uv = 1000 * abs(late_mv - on_time_mv)
+echo "on_time_mv = $&on_time_mv"
+echo "late_mv = $&late_mv"
+echo "error_uv = $&error_uv"
+.endc
+.end
