@@ -8,8 +8,9 @@ flowcal_adc whole circuit, one calibration pass and ten levels at fast speed
 * Whole-circuit runs take the default tolerance, checked against 1e-4 on the residue
 .option reltol=1e-3
 
-* Supply and bench reference
-vdd vdd 0 {vdd}
+* Supply ramp and bench reference. The run starts from zero (uic) because the
+* whole-circuit operating point does not converge at slow_cold.
+vdd vdd 0 pwl(0 0 20n {vdd})
 vrefp refp_src 0 {vcm + vref/2}
 vrefn refn_src 0 {vcm - vref/2}
 rrefp refp_src refp 10
@@ -30,7 +31,7 @@ cinn vinn 0 2p
 * Clock, reset and modes
 vclk clk 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
-vpd pd 0 0
+vpd pd 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 vspeed speed 0 {vdd}
 vcal cal 0 0
 
@@ -44,13 +45,13 @@ xlogic vdd 0 clk rst_n pd speed cal hi lo
 set num_threads=1
 save v(vinp) v(vinn) v(clk) v(xdut.top_a) v(xdut.boot_en) v(dvalid) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(d5) v(d6) v(d7) v(d8) v(d9) i(vdd) v(vdd)
-tran 2n 15.8u
+tran 2n 15.8u uic
 
 * Supply power while converting
-let half = 0.5 * v(vdd)[0]
+let half = 0.5 * vecmax(v(vdd))
 meas tran tcal when v(cal_done)=$&half rise=1
 meas tran idd avg i(vdd) from=$&tcal to=15.8u
-let supply_mw = -1000 * idd * v(vdd)[0]
+let supply_mw = -1000 * idd * vecmax(v(vdd))
 echo "supply_mw = $&supply_mw"
 
 * Record for the code measurement

@@ -12,8 +12,9 @@ flowcal_adc whole circuit, release from power-down to the first valid conversion
 .param tck=50n
 .param trel=310.3n
 
-* Supply and bench reference
-vdd vdd 0 {vdd}
+* Supply ramp and bench reference. The run starts from zero (uic) because the
+* whole-circuit operating point does not converge at slow_cold.
+vdd vdd 0 pwl(0 0 20n {vdd})
 vrefp refp_src 0 {vcm + vref/2}
 vrefn refn_src 0 {vcm - vref/2}
 rrefp refp_src refp 10
@@ -47,7 +48,7 @@ save v(vinp) v(vinn) v(clk) v(pd) v(xdut.top_a) v(xdut.boot_en) v(dvalid) v(d0) 
 
 * Wake count, six conversions and the last code's latency
 let tstop = 310n + 90 * @vclk[pulse][6]
-tran 2n $&tstop
+tran 2n $&tstop uic
 
 * Record for the code measurement
 let vin = v(vinp) - v(vinn)

@@ -22,7 +22,7 @@ xcore vdd vss outp outn vinap vinan refp refn vcm vcms ibias pd
 xsub vdd vss vinp vinn outp outn selvin selvinb strobe vtp vtn hi lo subadc
 
 * Phases, word latch and switch drivers
-xphase vdd vss clk w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 hi lo
+xphase vdd vss clk pd w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 hi lo
 + top_a sum_a b1out_a_b b2out_a_b b1pos_a_b b1neg_a_b b1mid_a_b b2pos_a_b b2neg_a_b b2mid_a_b
 + top_b sum_b b1out_b_b b2out_b_b b1pos_b_b b1neg_b_b b1mid_b_b b2pos_b_b b2neg_b_b b2mid_b_b
 + bin_a_b boot_en strobe selvin selvinb ph1 ph1b ph2 ph2b phase_gen
