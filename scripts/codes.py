@@ -94,9 +94,20 @@ def conversions(data, vdd, latency_cycles):
     return result
 
 
-def steady(data, at, span_ns, tolerance):
-    window = np.linspace(at - span_ns * 1e-9, at, 9)
-    return np.ptp(np.interp(window, data['time'], data['vin'])) <= tolerance
+def held_level(data, at, span_ns, tolerance):
+    """The input held at a sampling edge, or None while it still moves
+
+    The level is the median a span before the edge, where the pins have settled. The sampling kicks
+    on the pins (a few mV for a few ns) must not count as a step, so the window before the edge is
+    compared by its median too.
+    """
+    time, vin = data['time'], data['vin']
+    late = np.interp(np.linspace(at - 20e-9, at, 41), time, vin)
+    early = np.interp(np.linspace(at - span_ns * 1e-9, at - (span_ns - 20) * 1e-9, 41), time, vin)
+    level = float(np.median(early))
+    if abs(level - float(np.median(late))) > tolerance:
+        return None
+    return level
 
 
 def worst(rows):
@@ -110,9 +121,10 @@ def report_convert(data, args):
     lsb = 2 * args.vref / FULL_SCALE_CODES
     rows = []
     for edge, vin, code in conversions(data, args.vdd, args.latency_cycles):
-        if steady(data, edge, args.steady_ns, 0.05 * lsb):
-            ideal = ideal_code(vin, args.vref)
-            rows.append((edge, vin, code, ideal, code - ideal))
+        level = held_level(data, edge, args.steady_ns, lsb)
+        if level is not None:
+            ideal = ideal_code(level, args.vref)
+            rows.append((edge, level, code, ideal, code - ideal))
     if len(rows) < args.expect:
         raise DataError('%d conversions on a steady input, %d expected' % (len(rows), args.expect))
     largest = worst(rows)
@@ -147,7 +159,7 @@ def main(argv=None):
     parser.add_argument('--vref', type=float, required=True)
     parser.add_argument('--vdd', type=float, required=True)
     parser.add_argument('--latency-cycles', type=float, required=True, help='clock cycles from the sampling edge to dvalid')
-    parser.add_argument('--steady-ns', type=float, default=20.0)
+    parser.add_argument('--steady-ns', type=float, default=200.0, help='how long the input must hold before a sampling edge')
     parser.add_argument('--expect', type=int, default=1, help='least number of conversions')
     args = parser.parse_args(argv)
     columns = COLUMNS + (['pd'] if args.mode == 'wake' else [])

@@ -21,7 +21,7 @@ def exact(vin):
     return int(np.clip(np.round(512 * (1 + vin / VREF)), 0, 1023))
 
 
-def write_record(path, levels, code_of, release_ns=None):
+def write_record(path, levels, code_of, release_ns=None, kick_mv=0.0, step_at_ns=None):
     # stair input, one sampling edge and one dvalid pulse per conversion
     time = np.arange(0, CONVERSION_NS * (len(levels) + 2), 0.5) * 1e-9
     columns = {name: np.zeros_like(time) for name in codes.COLUMNS + ['pd']}
@@ -30,16 +30,21 @@ def write_record(path, levels, code_of, release_ns=None):
     if release_ns is not None:
         columns['pd'][time < release_ns * 1e-9] = VDD
     for index, level in enumerate(levels):
+        columns['vin'][time >= index * CONVERSION_NS * 1e-9] = level
+    for index, level in enumerate(levels):
         start = index * CONVERSION_NS
-        columns['vin'][time >= start * 1e-9] = level
-        edge = (start + 100) * 1e-9
+        edge = (start + 300) * 1e-9
         columns['top_a'][(time >= edge - 20e-9) & (time < edge)] = VDD
+        kick = (time >= edge - 15e-9) & (time < edge - 12e-9)
+        columns['vin'][kick] += kick_mv * 1e-3
         columns['boot_en'][(time >= edge - 50e-9) & (time < edge + 1e-9)] = VDD
         pulse = (time >= edge + LATENCY_NS * 1e-9) & (time < edge + (LATENCY_NS + PERIOD_NS) * 1e-9)
         columns['dvalid'][pulse] = VDD
         code = code_of(index, level)
         for bit in range(10):
             columns['d%d' % bit][pulse] = VDD * ((code >> bit) & 1)
+    if step_at_ns is not None:
+        columns['vin'][time >= step_at_ns * 1e-9] += 0.01
     names = list(columns)
     with open(path, 'w') as handle:
         handle.write(' '.join(names) + '\n')
@@ -99,6 +104,24 @@ def test_wrong_latency_fails(tmp_path, capsys):
     assert status != 0
 
 
+def test_sampling_kicks_are_not_steps(tmp_path, capsys):
+    # a 2 mV kick of 3 ns on the pins before each edge leaves every conversion counted
+    path = tmp_path / 'kick.txt'
+    write_record(path, LEVELS, lambda index, vin: exact(vin), kick_mv=2.0)
+    status, out = run(capsys, 'convert', path, '--expect', str(len(LEVELS)))
+    assert status == 0
+    assert figure(out.out, 'max_error_lsb') <= 0.5
+
+
+def test_input_step_before_edge_is_left_out(tmp_path, capsys):
+    # a 10 mV step 100 ns before the third sampling edge removes that conversion only
+    path = tmp_path / 'step.txt'
+    write_record(path, LEVELS, lambda index, vin: exact(vin), step_at_ns=2 * CONVERSION_NS + 200)
+    status, out = run(capsys, 'convert', path)
+    assert status == 0
+    assert figure(out.out, 'conversions') == len(LEVELS) - 1
+
+
 @pytest.mark.parametrize('errors', [(0.5, -1.5), (-1.5, 0.5)])
 def test_worst_in_either_order(errors):
     rows = [(0.0, 0.0, 0, 0.0, errors[0]), (1.0, 0.0, 0, 0.0, errors[1])]
@@ -111,7 +134,7 @@ def test_wake_time_of_first_settled_code(tmp_path, capsys):
     write_record(path, [0.1] * 6, lambda index, vin: exact(vin) + [40, 5, 1, 0, 0, 0][index], release_ns=50)
     status, out = run(capsys, 'wake', path, '--expect', '6')
     assert status == 0
-    assert figure(out.out, 'valid_ns') == pytest.approx(2 * CONVERSION_NS + 100 - 50, abs=1)
+    assert figure(out.out, 'valid_ns') == pytest.approx(2 * CONVERSION_NS + 300 - 50, abs=1)
 
 
 def test_wake_edge_order(tmp_path, capsys):
@@ -119,7 +142,7 @@ def test_wake_edge_order(tmp_path, capsys):
     path = tmp_path / 'wake2.txt'
     write_record(path, [0.1] * 6, lambda index, vin: exact(vin) + [0, 0, 9, 0, 0, 0][index], release_ns=50)
     status, out = run(capsys, 'wake', path)
-    assert figure(out.out, 'valid_ns') == pytest.approx(100 - 50, abs=1)
+    assert figure(out.out, 'valid_ns') == pytest.approx(300 - 50, abs=1)
 
 
 def test_wake_without_release_fails(tmp_path, capsys):

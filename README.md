@@ -35,7 +35,37 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells with estimated wire loads), in one `.ci/run` of this design on 8 cores. That run used an earlier `scripts/codes.py`, which took the sampling kicks on the input pins for input steps and gave no code figure, so the code figures were read from the run's records (`codes.txt`) by the committed script. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+
+| row | limit | typ | slow | slow_cold | fast | status |
+|---|---|---|---|---|---|---|
+| OTA DC gain, fast / low power (dB) | ≥ 66 | 74.7 / 79.1 | 67.0 / 74.9 | 79.7 / 81.5 | 80.5 / 82.1 | met |
+| OTA phase margin, fast / low power (deg) | ≥ 60 | 70.3 / 74.3 | 81.3 / 71.3 | 92.8 / 75.6 | 73.7 / 88.2 | met |
+| CMFB phase margin, fast / low power (deg) | ≥ 45 | 59.1 / 59.4 | 64.4 / 61.3 | 65.4 / 59.7 | 57.1 / 61.3 | met |
+| residue settling at 24 ns (mV) | ≤ 0.4 | 0.158 | 6.38 | 64.1 | 0.284 | missed at slow and slow_cold |
+| bias start-up (ns) | ≤ 300 | 15.6 | 17.9 | 17.4 | 12.1 | met |
+| release to first valid conversion (ns) | ≤ 500 | 415.1 | 915.3 | 915.3 | 415.0 | missed at slow and slow_cold |
+| comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.6 / +20.9 | −23.9 / +24.0 | −19.6 / +19.8 | −18.3 / +18.5 | met |
+| ten levels after calibration, whole circuit (LSB) | ≤ 2 | 0.60 | | | | met |
+| supply power while converting (mW) | ≤ 2.8 | 0.818 | | | | met |
+| four levels after calibration, whole circuit (LSB) | ≤ 2 | 1.30 | 2.30 | 33.3 | 1.30 | missed at slow and slow_cold |
+| residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 24.5 | 3.1 | 1554 | 1.6 | project row, missed at slow_cold |
+| SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
+| model agreement with the transistors (mV) | ≤ 0.6 | | | | | model not built |
+
+The late-word row was taken in a `signoff sim` of each corner after its deck was changed to start from a supply ramp. The planted fault (the OTA's Miller capacitors at a quarter of their area) fails the phase margin row, as the faults check of the same run showed. `signoff/pending` lists every row that is not met, with its reason.
+
+### Run time
+
+| run | wall time on one core, min |
+|---|---|
+| convert (ten levels, 15.8 µs) | 69 |
+| convert_corners (four levels, 12.8 µs), typ / slow / slow_cold / fast | 57 / 52 / 55 / 57 |
+| wake (4.8 µs), typ / slow / slow_cold / fast | 21 / 20 / 21 / 22 |
+| settling (0.7 µs) | 3 |
+| whole `.ci/run` on 8 cores | 85 |
+
+The whole run used about 460 CPU-minutes against the 200 CPU-minute budget of the plan. The time goes into the PSP model, which is evaluated for every one of the about 670 transistors at every iteration, and into the 250 to 300 time points that each clock cycle needs around its edges.
 
 ## Using the project
 
