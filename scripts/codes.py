@@ -78,17 +78,16 @@ def clock_period(data, vdd):
 def conversions(data, vdd, latency_cycles):
     """Each valid code with the sampling edge and input that made it"""
     period = clock_period(data, vdd)
-    latency_ns = latency_cycles * period * 1e9
-    period_ns = period * 1e9
+    latency = latency_cycles * period
     edges = np.array(sampling_edges(data, vdd))
     codes = valid_codes(data, vdd)
     if not codes:
         raise DataError('dvalid is never asserted')
     result = []
     for valid_time, code in codes:
-        target = valid_time - latency_ns * 1e-9
-        if len(edges) == 0 or np.min(np.abs(edges - target)) > 0.5 * period_ns * 1e-9:
-            raise DataError('no sampling edge %.1f ns before the code at %.3f us' % (latency_ns, valid_time * 1e6))
+        target = valid_time - latency
+        if len(edges) == 0 or np.min(np.abs(edges - target)) > 0.5 * period:
+            raise DataError('no sampling edge %.1f ns before the code at %.3f us' % (latency * 1e9, valid_time * 1e6))
         edge = edges[np.argmin(np.abs(edges - target))]
         result.append((edge, float(np.interp(edge, data['time'], data['vin'])), code))
     return result
