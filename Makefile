@@ -10,7 +10,7 @@ MODE     ?= fast
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim typ wake cal sndr test logic-test check clean
+.PHONY: all netlist cosim typ wake cal sndr test logic-test check clean layout layout-png
 
 all: netlist cosim
 
@@ -25,6 +25,26 @@ build/spice/%.spice: xschem/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $< has missing symbols"; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+
+# MDAC core layout (Magic), written to build/layout
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := cap_array mdac_switches
+LAYOUT_TCL   := $(wildcard layout/*.tcl)
+
+layout: $(patsubst %,build/layout/%.mag,$(LAYOUT_CELLS)) $(patsubst %,build/layout/lvs/%.spice,$(LAYOUT_CELLS))
+
+build/layout/%.mag: $(LAYOUT_TCL)
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl </dev/null
+
+# Drawn leaves are matched without their estimated wire loads
+build/layout/lvs/%.spice: build/spice/%.spice
+	@mkdir -p $(@D)
+	grep -v -i ' cparasitic ' $< > $@
+
+# Pictures of the drawn leaves, committed under doc/
+layout-png: layout
+	for c in $(LAYOUT_CELLS); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
 
 # Main jobs
 typ: all

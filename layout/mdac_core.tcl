@@ -1,0 +1,104 @@
+# MDAC core layout
+#
+# Run through Magic from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mdac_core.tcl
+# The environment variable LAYOUT_OUT names the output folder (default build/layout),
+# and LAYOUT_CELLS the cells to draw (default: every leaf drawn so far and the core frame).
+# Every .mag and .gds goes to that folder; nothing here is committed.
+
+namespace eval mdac {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable out [file normalize [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]]
+}
+
+# Drawing helpers, in microns
+proc mdac::rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Label a port on metal, with the schematic's name
+proc mdac::pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Place a cell with its origin at (x, y)
+proc mdac::place {cell inst x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $inst
+    select clear
+}
+
+# Make one device cell from the kit's generator, once per parameter set
+proc mdac::device {gen args} {
+    variable made
+    set key [list $gen {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$gen {*}$args]
+    }
+    return $made($key)
+}
+
+# Start a new top cell, empty
+proc mdac::start {cell} {
+    load $cell -silent
+    select top cell
+    erase *
+    foreach inst [instance list children $cell] { select cell $inst; delete }
+    select clear
+    tech unlock *
+}
+
+# Leaves
+source [file join $mdac::root layout cap_array.tcl]
+
+# List a cell and every cell under it
+proc mdac::tree {cell} {
+    set all [list $cell]
+    foreach child [cellname list children $cell] {
+        foreach c [mdac::tree $child] {
+            if {$c ni $all} {lappend all $c}
+        }
+    }
+    return $all
+}
+
+# Write the cell and its children as .mag, and the cell as GDS
+proc mdac::finish {cell} {
+    variable out
+    load $cell
+    select top cell
+    set bb [box values]
+    puts "LAYOUT $cell bbox [join $bb { }] (internal units)"
+    drc catchup
+    set why [drc listall why]
+    puts "LAYOUT $cell Magic DRC: [expr {[llength $why] / 2}] rule(s) broken"
+    foreach {rule boxes} $why { puts "  $rule: [llength $boxes] at [lrange $boxes 0 1]" }
+    writeall force {*}[mdac::tree $cell]
+    gds write $cell.gds
+}
+
+proc mdac::main {} {
+    variable out
+    file mkdir $out
+    cd $out
+    random seed 1
+    set cells [expr {[info exists ::env(LAYOUT_CELLS)] ? $::env(LAYOUT_CELLS) : "cap_array mdac_switches"}]
+    foreach cell $cells {
+        mdac::$cell
+        mdac::finish $cell
+    }
+}
+
+if {[catch {mdac::main} err]} {
+    puts stderr "layout failed: $err\n$::errorInfo"
+    exit 1
+}
+quit -noprompt
