@@ -58,6 +58,7 @@ proc mdac::start {cell} {
 
 # Leaves
 source [file join $mdac::root layout cap_array.tcl]
+source [file join $mdac::root layout mdac_switches.tcl]
 
 # List a cell and every cell under it
 proc mdac::tree {cell} {
