@@ -26,16 +26,18 @@ build/spice/%.spice: xschem/%.sch
 
 include rtl/rtl.mk
 
-# MDAC core layout (Magic), written to build/layout
+# MDAC core layout (Magic), written to build/layout in one run
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := cap_array mdac_switches
+LAYOUT_LEAVES := cap_array mdac_switches
+LAYOUT_CELLS := $(LAYOUT_LEAVES) mdac_core
 LAYOUT_TCL   := $(wildcard layout/*.tcl)
 
-layout: $(patsubst %,build/layout/%.mag,$(LAYOUT_CELLS)) $(patsubst %,build/layout/lvs/%.spice,$(LAYOUT_CELLS))
+layout: build/layout/done $(patsubst %,build/layout/lvs/%.spice,$(LAYOUT_LEAVES))
 
-build/layout/%.mag: $(LAYOUT_TCL)
+build/layout/done: $(LAYOUT_TCL)
 	@mkdir -p $(@D)
-	LAYOUT_OUT=$(@D) LAYOUT_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl </dev/null
+	LAYOUT_OUT=$(@D) LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl </dev/null
+	@touch $@
 
 # Drawn leaves are matched without their estimated wire loads
 build/layout/lvs/%.spice: build/spice/%.spice
@@ -44,7 +46,7 @@ build/layout/lvs/%.spice: build/spice/%.spice
 
 # Pictures of the drawn leaves, committed under doc/
 layout-png: layout
-	for c in $(LAYOUT_CELLS); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
+	for c in $(LAYOUT_LEAVES); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
 
 # Main jobs
 typ: all

@@ -1,20 +1,9 @@
 # Capacitor array leaf
-#
-# Banks A and B, sides p and n, C1 and C2 of four 125 fF cap_cmim units each:
-# 32 units in four rows of eight, inside a ring of 28 dummy units tied to vss.
-# Rows from the bottom: dummy, An, Bn, Bp, Ap, dummy. The n rows mirror the p rows
-# about the array's horizontal centre line, so both sides see the same wiring.
-# Each row holds one top-plate net and the units C1 C2 C2 C1 C1 C2 C2 C1, so C1 and C2
-# of every bank and side share one centroid, the centre of their row.
-# Top plates (TopMetal1) are the summing nodes; they leave the array on TopMetal2
-# over the dummy column. Bottom plates (Metal5) join buses in the channels between
-# rows and leave on Metal5. Every port is at the left edge, where the switches sit.
 
 namespace eval mdac::cap {
-    # Unit: 9.08 x 9.08 um MIM, Metal5 plate 10.28 um square, TopMetal1 8.68 um square
+    # Unit halves: Metal5 plate 10.28 um, TopMetal1 8.68 um (MIM 9.08 um)
     variable hp 5.14
     variable ht 4.34
-    variable hm 4.54
     # Pitch: 0.72 um between plates in x, a 3.82 um bus channel between rows
     variable px 11.0
     variable py 14.1
@@ -50,7 +39,7 @@ proc mdac::cap::track {j dir} {
 }
 
 proc mdac::cap_array {} {
-    namespace upvar ::mdac::cap hp hp ht ht hm hm px px py py bw bw bgap bgap tab tab tabw tabw
+    namespace upvar ::mdac::cap hp hp ht ht px px py py bw bw bgap bgap tab tab tabw tabw
     mdac::start cap_array
     set unit [mdac::device cap_cmim w 9.08 l 9.08]
 
@@ -64,8 +53,9 @@ proc mdac::cap_array {} {
     # Port edge: outer edge of the vss ring
     set xp [expr {$xl - $tab}]
 
-    # Place units
-    set pattern {1 2 2 1 1 2 2 1}
+    # Place units; each active row holds C1 C2 C2 C1 C2 C1 C1 C2, whose two capacitors
+    # share the row's centre, end one each at the dummies and meet each other in seven gaps
+    set pattern {1 2 2 1 2 1 1 2}
     for {set j 0} {$j < $nrow} {incr j} {
         for {set i 0} {$i < $ncol} {incr i} {
             set x [expr {$i * $px}]
@@ -133,7 +123,7 @@ proc mdac::cap_array {} {
         # Tab each unit to the bus of its capacitor, and lift its top plate to TopMetal2
         for {set k 0} {$k < 8} {incr k} {
             set x [expr {($k + 1) * $px}]
-            set dir [expr {[lindex {1 2 2 1 1 2 2 1} $k] == 1 ? $c1dir : $c2dir}]
+            set dir [expr {[lindex $pattern $k] == 1 ? $c1dir : $c2dir}]
             lassign [mdac::cap::track $j $dir] t0 t1
             if {$dir eq "up"} {
                 mdac::rect m5 [expr {$x - $htw}] [expr {$y + $hp - 0.1}] [expr {$x + $htw}] $t1
@@ -146,6 +136,13 @@ proc mdac::cap_array {} {
         # Join the row on TopMetal2, over every gap alike, and take it out over the dummy column
         mdac::rect m7 $xp [expr {$y - 1.0}] [expr {8.5 * $px}] [expr {$y + 1.0}]
         mdac::pin $top m7 $xp [expr {$y - 1.0}] [expr {$xp + 0.5}] [expr {$y + 1.0}]
+    }
+
+    # Grounded lines in the free tracks next to the dummy rows, as a bus has a neighbour
+    foreach {j dir} {0 up 5 down} {
+        lassign [mdac::cap::track $j $dir] t0 t1
+        mdac::rect m5 $xp $t0 $xa1 $t1
+        mdac::rect via4 [expr {$xp + 0.2}] [expr {$t0 + 0.1}] [expr {$xp + 1.4}] [expr {$t1 - 0.1}]
     }
 
     # Tie the substrate under the left side of the ring, up to Metal4

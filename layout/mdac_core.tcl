@@ -1,10 +1,4 @@
 # MDAC core layout
-#
-# Run through Magic from the project's root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mdac_core.tcl
-# The environment variable LAYOUT_OUT names the output folder (default build/layout),
-# and LAYOUT_CELLS the cells to draw (default: every leaf drawn so far and the core frame).
-# Every .mag and .gds goes to that folder; nothing here is committed.
 
 namespace eval mdac {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -19,8 +13,11 @@ proc mdac::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Label a port on metal, with the schematic's name
+# Label a port on metal, with the schematic's name, and record it for the level above
 proc mdac::pin {name layer x0 y0 x1 y1} {
+    variable cur
+    variable pins
+    lappend pins($cur) [list $name $layer $x0 $y0 $x1 $y1]
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     select area label
@@ -48,6 +45,10 @@ proc mdac::device {gen args} {
 
 # Start a new top cell, empty
 proc mdac::start {cell} {
+    variable cur
+    variable pins
+    set cur $cell
+    set pins($cell) {}
     load $cell -silent
     select top cell
     erase *
@@ -59,6 +60,34 @@ proc mdac::start {cell} {
 # Leaves
 source [file join $mdac::root layout cap_array.tcl]
 source [file join $mdac::root layout mdac_switches.tcl]
+
+# Core: the leaves placed and joined, with room for the OTA and CMFB
+proc mdac::mdac_core {} {
+    variable pins
+    # Draw the leaves first, so that their ports are known
+    foreach leaf {cap_array mdac_switches} {
+        if {![info exists pins($leaf)]} {mdac::$leaf}
+    }
+    mdac::start mdac_core
+
+    # Room for the OTA and the CMFB left of the switches, centred on the axis (y = 35.25):
+    # the summing nodes leave the switches there, and outp and outn enter at its corners.
+    set xsw 100.0
+    set xcap [expr {$xsw + $::mdac::sw::xr - (-$::mdac::cap::hp - $::mdac::cap::tab)}]
+    mdac::place mdac_switches xsw $xsw 0
+    mdac::place cap_array xcap $xcap 0
+
+    # Join the grounds: the switches' shield stack to the array's Metal4 ring
+    mdac::rect m4 [expr {$xsw + 76.85}] 4.25 [expr {$xcap - $::mdac::cap::hp - $::mdac::cap::tab + 1.0}] 4.75
+
+    # Label the core's ports over the switches' pins; the top plates and buses are inner nets
+    set inner {tap tan tbp tbn b1ap b1an b2ap b2an b1bp b1bn b2bp b2bn}
+    foreach p $pins(mdac_switches) {
+        lassign $p name layer x0 y0 x1 y1
+        if {$name in $inner} continue
+        mdac::pin $name $layer [expr {$x0 + $xsw}] $y0 [expr {$x1 + $xsw}] $y1
+    }
+}
 
 # List a cell and every cell under it
 proc mdac::tree {cell} {
@@ -77,7 +106,7 @@ proc mdac::finish {cell} {
     load $cell
     select top cell
     set bb [box values]
-    puts "LAYOUT $cell bbox [join $bb { }] (internal units)"
+    puts "LAYOUT $cell bbox [join $bb { }] um"
     drc catchup
     set why [drc listall why]
     puts "LAYOUT $cell Magic DRC: [expr {[llength $why] / 2}] rule(s) broken"
@@ -91,7 +120,7 @@ proc mdac::main {} {
     file mkdir $out
     cd $out
     random seed 1
-    set cells [expr {[info exists ::env(LAYOUT_CELLS)] ? $::env(LAYOUT_CELLS) : "cap_array mdac_switches"}]
+    set cells [expr {[info exists ::env(LAYOUT_CELLS)] ? $::env(LAYOUT_CELLS) : "cap_array mdac_switches mdac_core"}]
     foreach cell $cells {
         mdac::$cell
         mdac::finish $cell

@@ -1,17 +1,4 @@
 # MDAC switches leaf
-#
-# Left: the top-plate column (top, summing and reset switches of the summing nodes),
-# beside the OTA's place. Right of it: the bottom-plate matrix, one transmission gate
-# per bottom plate and source, in five column pairs (out, in, pos, neg, mid).
-# Each column pair holds, from left to right: the n-side drive lines (Metal4), a
-# substrate tap, the NMOS devices, the source lines (Metal4), an n-well with the PMOS
-# devices and its tap, and the drive inputs (Metal4). The 17 drive inverters sit
-# above the matrix. Rows carry the bottom plates on Metal5 and jog at the right edge
-# to the capacitor array's buses.
-# The n side is the mirror image of the p side about the horizontal axis at y = 35.25,
-# which is the capacitor array's axis. The top plates arrive on TopMetal2 over a
-# grounded TopMetal1 shield, so no drive line lies under them, and the summing nodes
-# leave at the left edge on both sides of a grounded line on the axis.
 
 namespace eval mdac::sw {
     variable axis 35.25
@@ -133,7 +120,6 @@ proc mdac::sw::tapstrip {kind x0 y0 x1 y1} {
     if {$kind eq "p"} {
         sg13g2::subconn_draw
     } else {
-        paint nsc
         mdac::rect nsd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
         mdac::rect nsc $x0 $y0 $x1 $y1
         mdac::rect m1 $x0 [expr {$y0 - 0.05}] $x1 [expr {$y1 + 0.05}]
@@ -345,7 +331,7 @@ proc mdac::mdac_switches {} {
         mdac::pin $top m7 [expr {$xr - 0.5}] [expr {$y - 1.0}] $xr [expr {$y + 1.0}]
 
         # Grounded TopMetal1 under the top plate's way over the matrix
-        mdac::rect m6 5.6 [expr {$y - 2.5}] $xr [expr {$y + 2.5}]
+        mdac::rect m6 5.6 [expr {$y - 6.0}] $xr [expr {$y + 6.0}]
     }
 
     # Summing nodes: one vertical line per side, reset switches near the axis

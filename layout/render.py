@@ -1,8 +1,4 @@
-"""Layout picture
-
-Renders a GDS to a small PNG with the kit's layer colours.
-Usage: $PYTHON_EXE layout/render.py CELL.gds OUT.png [WIDTH_PX]
-"""
+"""Layout picture"""
 
 import os
 import sys
