@@ -9,12 +9,13 @@ vspeed speed 0 {vdd}
 vmid mid 0 {vcm}
 xrmid mid vocm 0 rppd w=1u l=7.5u m=1 b=0
 xcmid vocm 0 cap_cmim w=36u l=36u m=1
+vlo vlo 0 {vcm - vref/2}
 
 * Bias with the OTA and CMFB as its load; vmeas reads the OTA bias current
 xbias ibg vcms speed pd vdd 0 bias_gen
 vmeas ibo ibg dc 0
-xota vcms vcms outp outn ctrl vcmref ibo pd vdd 0 ota
-xcmfb outp outn ctrl vocm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+xota vcms vcms outp outn ctrl vcmref ibo pd ph1 ph1b vdd 0 ota
+xcmfb outp outn ctrl vocm vcmref vlo ph1 ph1b ph2 ph2b pd vdd 0 cmfb
 
 * Non-overlapping phases, 20 MHz, 1 ns gaps and 0.2 ns edges
 vph1 ph1 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 23.3n 50n)

@@ -9,12 +9,13 @@ vspeed speed 0 {fast*vdd}
 vmid mid 0 {vcm}
 xrmid mid vocm 0 rppd w=1u l=7.5u m=1 b=0
 xcmid vocm 0 cap_cmim w=36u l=36u m=1
+vlo vlo 0 {vcm - vref/2}
 
 * Bias, OTA and CMFB; bias_gen has its own supply source to split the power
 vsupb vddb 0 {vdd}
 xbias ibias vcms speed pd vddb 0 bias_gen
-xota inp inn outp outn ctrl vcmref ibias pd vdd 0 ota
-xcmfb outp outn ctrl vocm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+xota inp inn outp outn ctrl vcmref ibias pd ph1 ph1b vdd 0 ota
+xcmfb outp outn ctrl vocm vcmref vlo ph1 ph1b ph2 ph2b pd vdd 0 cmfb
 
 * Hold the CMFB in its amplifying-phase state
 vph1 ph1 0 0
@@ -22,15 +23,26 @@ vph1b ph1b 0 {vdd}
 vph2 ph2 0 {vdd}
 vph2b ph2b 0 0
 
-* Next-stage load, the sampling bank and a comparator input
+* Next-stage load, the sampling bank and the comparator inputs behind the mux
 xclp outp vcms cap_cmim w=25.8u l=25.8u m=1
 xcln outn vcms cap_cmim w=25.8u l=25.8u m=1
-xcmp outp 0 cap_cmim w=2.6u l=2.6u m=1
-xcmn outn 0 cap_cmim w=2.6u l=2.6u m=1
+xcmp cmxp 0 cap_cmim w=2.6u l=2.6u m=1
+xcmn cmxn 0 cap_cmim w=2.6u l=2.6u m=1
 
-* The SC CMFB has no DC path, so ctrl is held through 1 GOhm at its charge-balance level,
+* Sub-ADC input: the residue mux and its 216 fF hold capacitors, and the top-level output wires
+xsmpn outp vdd cmxp 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xsmpp outp 0 cmxp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsmnn outn vdd cmxn 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xsmnp outn 0 cmxn vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xchp cmxp 0 cap_cmim w=12u l=12u m=1
+xchn cmxn 0 cap_cmim w=12u l=12u m=1
+xcwp outp 0 cparasitic C=30f
+xcwn outn 0 cparasitic C=30f
+
+* The SC CMFB has no DC path, so ctrl is held through 10 MOhm at its charge-balance level,
+* (10 MOhm, so the leakage of the power-down ties moves it by well under a millivolt)
 * found below by bisection (ctrl - vout_cm = vcmref - vocm).
-rhold ctrl hold 1e9
+rhold ctrl hold 10e6
 vhold hold 0 dc 0.45
 
 * Inputs at vcms with a differential offset vid

@@ -9,11 +9,12 @@ vspeed speed 0 {vdd}
 vmid mid 0 {vcm}
 xrmid mid vocm 0 rppd w=1u l=7.5u m=1 b=0
 xcmid vocm 0 cap_cmim w=36u l=36u m=1
+vlo vlo 0 {vcm - vref/2}
 
 * Bias, OTA and CMFB
 xbias ibias vcms speed pd vdd 0 bias_gen
-xota sump sumn outp outn ctrl vcmref ibias pd vdd 0 ota
-xcmfb outp outn ctrl vocm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+xota sump sumn outp outn ctrl vcmref ibias pd ph1 ph1b vdd 0 ota
+xcmfb outp outn ctrl vocm vcmref vlo ph1 ph1b ph2 ph2b pd vdd 0 cmfb
 
 * Phases: reset until 1 ns, 1 ns gap, then one amplifying phase with 0.2 ns edges
 .param tamp=2n tr=0.2n

@@ -7,8 +7,8 @@
 + bin_a_b ph1 ph1b ph2 ph2b
 
 * Amplifier and common-mode loop, p-side summing node on the inverting input
-xota sumn sump outp outn ctrl vcmref ibias pd vdd vss ota
-xcmfb outp outn ctrl vcm vcmref ph1 ph1b ph2 ph2b vdd vss cmfb
+xota sumn sump outp outn ctrl vcmref ibias pd ph1 ph1b vdd vss ota
+xcmfb outp outn ctrl vcm vcmref refn ph1 ph1b ph2 ph2b pd vdd vss cmfb
 
 * Capacitor banks
 xcap tap tan b1ap b1an b2ap b2an tbp tbn b1bp b1bn b2bp b2bn vss cap_array

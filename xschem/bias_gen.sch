@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {beta multiplier diode, 10 uA} 60 -90 0 0 0.2 0.2 {}
+T {beta multiplier diode, 2.5 uA} 60 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MN2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
@@ -26,7 +26,7 @@ T {K = 4} 560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l9 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1000 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {sets the core current, about 10 uA} 1060 -90 0 0 0.2 0.2 {}
+T {sets the core current} 1060 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1480 0 0 0 {name=l12 sig_type=std_logic lab=vbp}
@@ -113,21 +113,79 @@ C {lab_pin.sym} 2020 800 0 0 {name=l66 sig_type=std_logic lab=vdd}
 T {divider supply switch} 2060 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2500 800 0 0 {name=R2 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 770 0 0 {name=l67 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 2500 830 0 0 {name=l68 sig_type=std_logic lab=vcms}
-T {vcms = vdd/5, 40 k over 10 k} 2560 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 830 0 0 {name=l68 sig_type=std_logic lab=vr}
+T {vr about vdd/5, 40 k over 10 k} 2560 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R3 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l69 sig_type=std_logic lab=vcms}
+C {lab_pin.sym} 0 1170 0 0 {name=l69 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 0 1230 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {10 k} 60 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1200 0 0 {name=CD model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 0 {name=l71 sig_type=std_logic lab=vcms}
+C {sg13g2_pr/cap_cmim.sym} 500 1200 0 0 {name=CDR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1170 0 0 {name=l71 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 500 1230 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {2.4 pF decoupling, tau near 20 ns} 560 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l73 sig_type=std_logic lab=vcms}
-C {lab_pin.sym} 1000 1230 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {wire estimate, vcms crosses the core} 1060 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 1170 0 0 {name=l75 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1500 1230 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {wire estimate, ibias runs to the OTA} 1560 1110 0 0 0.2 0.2 {}
+T {150 fF filters the divider} 560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPB1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1230 0 0 {name=l73 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 980 1200 0 0 {name=l74 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1020 1170 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {follower bias diode} 1060 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNB1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l77 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1480 1200 0 0 {name=l78 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 1230 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1200 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {copies the core current into the follower bias} 1560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MPR l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=l81 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1980 1200 0 0 {name=l82 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 2020 1170 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1200 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {replica branch, one unit} 2060 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=MFR l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1170 0 0 {name=l85 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2480 1200 0 0 {name=l86 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2520 1230 0 0 {name=l87 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 2520 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {replica of MFF at a quarter of its current, so vcms copies vr} 2560 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPF l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l89 sig_type=std_logic lab=fx}
+C {lab_pin.sym} -20 1600 0 0 {name=l90 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 20 1570 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1600 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {follower current, four units; also the most vcms can source} 60 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MFF l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1570 0 0 {name=l93 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 480 1600 0 0 {name=l94 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 520 1630 0 0 {name=l95 sig_type=std_logic lab=vcms}
+C {lab_pin.sym} 520 1600 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {flipped-voltage follower: vcms takes the summing-node charge every phase without walking} 560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MFS l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l97 sig_type=std_logic lab=vcms}
+C {lab_pin.sym} 980 1600 0 0 {name=l98 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 1020 1630 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1600 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {follower shunt, sinks the reset charge of the summing nodes} 1060 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1570 0 0 {name=l101 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 1480 1600 0 0 {name=l102 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 1630 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1600 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {pd} 1560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1630 0 0 {name=l105 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1980 1600 0 0 {name=l106 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 2020 1570 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1600 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {pd} 2060 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CD model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 1570 0 0 {name=l109 sig_type=std_logic lab=vcms}
+C {lab_pin.sym} 2500 1630 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {2.4 pF decoupling} 2560 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l111 sig_type=std_logic lab=vcms}
+C {lab_pin.sym} 0 2030 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {wire estimate, vcms crosses the core} 60 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 2000 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 1970 0 0 {name=l113 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 500 2030 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {wire estimate, ibias runs to the OTA} 560 1910 0 0 0.2 0.2 {}
