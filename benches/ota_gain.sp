@@ -1,5 +1,9 @@
 OTA DC gain over the output range
 
+* The switched capacitors' inner plates float in an operating point. 1 TOhm to ground
+* gives each a DC level (1 pA per volt), so the operating point converges as a DC solution.
+.option rshunt=1e12
+
 * Supply, power-down and speed
 vsup vdd 0 {vdd}
 vpd pd 0 0

@@ -72,3 +72,83 @@ The plan was read against the specification by reviewers who took no part in it.
      - serious
      - Every sampling top plate is driven by the early phase 2 alone, never in phase 1, so a word that arrives late in phase 1 cannot close a top plate. The latest arrival of the word is the start of phase 2, to be constrained from the clock pin in the logic's flow.
      - convert bench; the flow's output-delay constraint (not built yet)
+
+Review of the first cut
+-----------------------
+
+The first cut was read whole and rerun at typ and slow_cold with the first-stage and summing nodes saved. Each row below is a case that it failed, with the change made and the run that covers it. The figures are from ``signoff sim`` on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Slow_cold, 300 mV step: the first-stage output falls to 0.05 V for 25 to 30 ns, because each folding branch carries 20 µA against 110 µA per input device, and the output rises on the fixed PMOS current. The residue misses by 64 mV.
+     - serious
+     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Slow_cold now gives 3.2 mV, still above 0.4 mV.
+     - settling bench at every corner; residue_settling pending at slow and slow_cold
+   * - 14
+     - The beta multiplier gives 5.6 µA at slow_cold against 10.7 µA at typ, so every slewing current halves.
+     - serious
+     - The branch and sink currents are sized so the branch still carries half the tail at slow_cold. The sink diode is fed with 40 µA, because 5 µA left the 0.7 pF of sink gates uncharged for 400 ns after release at slow_cold.
+     - settling and bias_startup benches at slow_cold
+   * - 15
+     - The summing-node common mode rises from vcms to 0.35 V in phase 2.
+     - serious
+     - vcms itself moved under the summing-node reset charge (a 8 kΩ divider). A flipped-voltage follower now drives vcms, and the summing-node common mode stays within 40 mV of it at slow.
+     - settling bench with saved nodes at slow
+   * - 16
+     - The output common mode sits 20 to 70 mV above vcm.
+     - serious
+     - The controlled top source carries a larger share, the control device is wider, and the fold-sink mirror ratio was trimmed for the model's finger-count effect. The balance lies within 12 mV of vcm at every corner and both speeds.
+     - ota_gain at every corner and both speeds
+   * - 17
+     - The wake figure relies on CMFB charge held through power-down, which leakage removes in a long sleep.
+     - serious
+     - The CMFB ties the outputs to vocm and ``ctrl`` to refn while ``pd`` is high, so the state at release is the same after any sleep.
+     - wake bench from the supply ramp at every corner
+   * - 18
+     - Whole-circuit benches drive ``clk`` from an ideal pulse.
+     - minor
+     - Not done yet. The bench clock is to be fed through 50 Ω with its real edge.
+     - pending list (whole_circuit_benches)
+   * - 19
+     - At slow_cold the stage gives 307.8 mV where typ gives 299.5 mV for the same input.
+     - minor
+     - Saved nodes show that the slow_cold stage settles to 300.0 mV after 190 ns. The 307.7 mV is the residue late_word reads before it has settled, so it is the settling fault of row 13, not a gain error.
+     - settling bench final value at slow_cold; late_word at every corner
+   * - 20
+     - The residue overshoots its final value by about 15% early in phase 2 at typ.
+     - serious
+     - Cc is 0.8 pF with a larger nulling resistance. The overshoot is now about 10% at slow and slow_cold and rings down within the phase. It is what remains of row 13.
+     - settling bench with saved nodes
+   * - 21
+     - CI takes 460 CPU-minutes and 85 minutes on 8 cores.
+     - serious
+     - Not met yet. The levers (phase_gen edges and transistor count, simulator settings, idle cycles) are still open.
+     - pending list (ci_time)
+   * - 22
+     - The OTA benches load each output with about 1.45 pF, the stage with about 1.8 pF.
+     - serious
+     - ota_gain, ota_loop and cmfb_loop now load each output with the sub-ADC mux, its 216 fF hold capacitor and the 30 fF output wire.
+     - ota_gain, ota_loop, cmfb_loop at every corner and both speeds
+   * - 23
+     - Two calibration inputs 0.2 mV apart around the −Vref/4 threshold give codes 382 and 384.
+     - serious
+     - Not done yet. The convert benches are to get levels that straddle both thresholds.
+     - pending list (whole_circuit_benches)
+   * - 24
+     - ota_gain, ota_loop and cmfb_loop find their operating point through ngspice's transient fallback, up to 86 times a run at slow_cold.
+     - serious
+     - The benches set a 1 TΩ shunt on every node, so the floating inner plates of the switched capacitors have a DC level and the operating point converges as a DC solution. ``ctrl`` is held through 10 MΩ, because the power-down ties leak.
+     - ota_gain, ota_loop, cmfb_loop logs at slow_cold
+   * - 25
+     - Crossed corners (slow process at 1.08 V and 85 C with bcs passives; fast at 1.08 V and 85 C; fast at 1.32 V and −40 C with wcs passives; typical at 1.32 V and 85 C).
+     - minor
+     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. The OTA, CMFB and whole circuit have not been run at the crossings.
+     - benches/crossed, one run each outside CI

@@ -21,3 +21,16 @@ The next changes are the common-mode error of the CMFB and a class-AB drive in t
 ## With the power-down phase hold
 
 `phase_gen` now holds phase 2 high and phase 1 low while `pd` is high, so that a stage that was converting keeps its CMFB charge through a sleep. The settling bench starts from power-up in power-down, where the refresh capacitors never held a working charge, and in the `signoff run` of the configuration it gave 0.158 mV at typ, 6.38 mV at slow, 64.1 mV at slow_cold and 0.284 mV at fast. The hold made the slow corners worse in this bench, so the bench start and the hold must be revisited together with the slow-corner settling.
+
+## After the first-stage rework
+
+The fold branches, cascodes, class-AB drive and vcms follower of the first-stage note took slow_cold from 64 mV to about 1 to 2 mV. What is left at the slow corners is a large-signal ring: the residue overshoots by about 10% some 13 ns into the phase and the output common mode swings by up to 0.18 V while the CMFB recovers, so at 24 ns the residue is still 1 to 2 mV above its final value. The rows pull against each other: a longer output stage gives DC gain and costs the second pole. Every figure below is from `signoff sim` of the schematic, settling bench at fast speed, and ota_gain at slow.
+
+| attempt | change | gain at slow (dB) | settling typ / slow / slow_cold (mV) | phase margin |
+|---|---|---|---|---|
+| 4 | Cc 0.8 pF, nulling device 2 µm, output NMOS 27/1.2 µm | 65.1 | 0.127 / 0.236 / 0.865 | 73 to 87 degrees, met |
+| 5 | attempt 4 with Cc 0.65 pF | 67.6 (with the longer output PMOS of attempt 6) | 0.140 / 0.091 / 1.30 | 45 degrees at slow, CMFB 31 degrees at slow_cold, missed |
+| 6 | attempt 4 with the output PMOS at L = 1 µm (taken) | 66.3 | 0.111 / 1.44 / see the README | 68 to 80 degrees, met |
+| 7 | longer fold cascode, sink and output NMOS (L 1, 1.5 and 2 µm) | 68.0 | 0.87 / 3.47 / 4.72 | not run |
+
+Attempt 6 is the design in the project, because attempt 4 leaves the gain row, met in the first cut, 0.9 dB short at slow. The residue settling row stays pending at slow and slow_cold with the figures of the README. The next step is the common-mode swing at the start of the phase, which a faster CMFB path (a continuous-time sense in parallel with the switched one) would address without touching the differential loop.
