@@ -150,5 +150,5 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 25
      - Crossed corners (slow process at 1.08 V and 85 C with bcs passives; fast at 1.08 V and 85 C; fast at 1.32 V and −40 C with wcs passives; typical at 1.32 V and 85 C).
      - minor
-     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. The OTA, CMFB and whole circuit have not been run at the crossings.
+     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. The reworked OTA misses the phase margin at the typical process, 1.32 V and 85 C (59.8 degrees) and the settling row at 1.08 V and 85 C (0.52 and 0.64 mV), the same fault as at the slow corners. The CMFB loop and the whole circuit have not been run at the crossings.
      - benches/crossed, one run each outside CI

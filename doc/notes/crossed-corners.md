@@ -60,3 +60,15 @@ On its real loads (two comparators, both banks' switches, the two bootstrapped s
 | phase_order | phase_gen on its real loads, three converting cycles, 296 ns | 121 to 186 s |
 
 `benches/crossed/phase_order.sp` was written for this work. It drives phase_gen with the control word of a conversion (tracking, then banks A, B and A amplifying), feeds an input of +Vref/2 and residues of −Vref/2 and 0, and loads every drive with the cells that it drives in the stage. It prints the order and gaps around the clock edges only when the DAC drives follow the three decisions. The shortest existing deck that exercises phase_gen, `late_word`, runs the whole circuit twice for 510 ns, and its figure follows the OTA's settling, which is being redesigned, so it was not run at the crossings.
+
+## OTA after the rework
+
+The reworked OTA was run once at the crossings with ota_loop and settling, through a copy of the scratch configuration with those two benches and their rows added (`signoff sim`, schematic). Both miss somewhere.
+
+| figure | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| ota_loop phase margin, fast / low power (deg, row ≥ 60) | 61.0 / 71.1 | 64.2 / 68.1 | 70.4 / 70.1 | 59.8 / 67.4 |
+| ota_loop crossover, fast speed (MHz) | 150 | 73 | 95 | 79 |
+| settling error at 24 ns (mV, row ≤ 0.4) | 0.517 | 0.637 | 0.229 | 0.012 |
+
+X4 (typical process at 1.32 V and 85 C) misses the phase margin by 0.2 degree, and X1 and X2 (85 C at 1.08 V) miss the settling row. They belong to the same fault as the slow corners of the locked set: the triode nulling device does not track 1/gm2 over temperature and supply, and the loop rings after slewing. The CMFB loop and the whole circuit were not run at the crossings.
