@@ -21,9 +21,9 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 | cell | view | contents |
 |---|---|---|
-| ota | xschem | two-stage Miller OTA, PMOS input pair, class-AB output, triode nulling device |
-| cmfb | xschem | switched-capacitor common-mode feedback |
-| bias_gen | xschem | beta multiplier with start-up and power-down, speed-scaled bias, summing-node common mode vcms |
+| ota | xschem | two-stage Miller OTA, PMOS input pair into a folded cascode, class-AB output driven through a capacitor refreshed in phase 1, triode nulling device |
+| cmfb | xschem | switched-capacitor common-mode feedback, outputs and control tied to the references in power-down |
+| bias_gen | xschem | beta multiplier with start-up and power-down, speed-scaled bias, summing-node common mode vcms from a flipped-voltage follower |
 | cap_array | xschem | banks A and B, C1 and C2 of 500 fF per side, four 125 fF cap_cmim units each |
 | mdac_switches | xschem | top-plate, summing, bottom-plate, DAC, held-level and reset switches |
 | bootstrap_switch | xschem | bootstrapped NMOS input switch, one per side, bank A |
@@ -35,37 +35,59 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 ## Results
 
-Every figure below is from the schematic (leaf cells with estimated wire loads), in one `.ci/run` of this design on 8 cores. That run used an earlier `scripts/codes.py`, which took the sampling kicks on the input pins for input steps and gave no code figure, so the code figures were read from the run's records (`codes.txt`) by the committed script. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+The OTA, the CMFB and the vcms driver were reworked for slewing at slow_cold (see `doc/notes/` and rows 13 to 25 of `doc/design_review.rst`). Every figure below is from the schematic (leaf cells with estimated wire loads). Nothing of the core is extracted yet, so no figure comes from an extracted layout, and the model is not built yet. The block rows were taken with `signoff sim` of each bench at every corner on the committed schematics. The whole-circuit rows come from the clean-clone `.ci/run` of the same design that the run-time section describes.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| OTA DC gain, fast / low power (dB) | ≥ 66 | 74.7 / 79.1 | 67.0 / 74.9 | 79.7 / 81.5 | 80.5 / 82.1 | met |
-| OTA phase margin, fast / low power (deg) | ≥ 60 | 70.3 / 74.3 | 81.3 / 71.3 | 92.8 / 75.6 | 73.7 / 88.2 | met |
-| CMFB phase margin, fast / low power (deg) | ≥ 45 | 59.1 / 59.4 | 64.4 / 61.3 | 65.4 / 59.7 | 57.1 / 61.3 | met |
-| residue settling at 24 ns (mV) | ≤ 0.4 | 0.158 | 6.38 | 64.1 | 0.284 | missed at slow and slow_cold |
-| bias start-up (ns) | ≤ 300 | 15.6 | 17.9 | 17.4 | 12.1 | met |
-| release to first valid conversion (ns) | ≤ 500 | 415.1 | 915.3 | 915.3 | 415.0 | missed at slow and slow_cold |
-| comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.6 / +20.9 | −23.9 / +24.0 | −19.6 / +19.8 | −18.3 / +18.5 | met |
-| ten levels after calibration, whole circuit (LSB) | ≤ 2 | 0.60 | | | | met |
-| supply power while converting (mW) | ≤ 2.8 | 0.818 | | | | met |
-| four levels after calibration, whole circuit (LSB) | ≤ 2 | 1.30 | 2.30 | 33.3 | 1.30 | missed at slow and slow_cold |
-| residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 24.5 | 3.1 | 1554 | 1.6 | project row, missed at slow_cold |
+| OTA DC gain, fast / low power (dB) | ≥ 66 | 70.0 / 70.1 | 66.3 / 66.8 | 72.6 / 71.2 | 72.9 / 73.5 | met, 0.3 dB of margin at slow |
+| OTA phase margin, fast / low power (deg) | ≥ 60 | 70.5 / 74.5 | 79.3 / 76.3 | 37.8 / 96.8 | 65.2 / 66.7 | missed at slow_cold, fast speed |
+| CMFB phase margin, fast / low power (deg) | ≥ 45 | 51.7 / 57.4 | 65.8 / 60.6 | 63.8 / 76.2 | 47.3 / 54.5 | met |
+| residue settling at 24 ns (mV) | ≤ 0.4 | 0.111 | 1.44 | 3.20 | 0.059 | missed at slow and slow_cold |
+| bias start-up (ns) | ≤ 300 | 15.9 | 18.8 | 75.7 | 12.9 | met |
+| release to first valid conversion (ns) | ≤ 500 | 415.1 | 415.3 | 415.3 | 415.0 | met |
+| comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | met (comparator unchanged, figures from the crossed-corner runs) |
+| ten levels after calibration, whole circuit (LSB) | ≤ 2 | not read | | | | not read before this was written; met in the first cut (0.60) |
+| supply power while converting (mW) | ≤ 2.8 | not read | | | | not read before this was written; the OTA takes 1.05 mW and its bias 0.14 mW in ota_gain |
+| four levels after calibration, whole circuit (LSB) | ≤ 2 | not read | not read | not read | not read | met where read; typ, slow, slow_cold, fast not read before this was written |
+| residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 0.5 | 3.7 | 11 | 0.5 | project row, met |
+| residue offset, mean ± 3σ of 30 samples at typ (mV) | ± 15 | −17.2 / +17.8 | | | | project row, missed |
 | SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
 | model agreement with the transistors (mV) | ≤ 0.6 | | | | | model not built |
 
-The late-word row was taken in a `signoff sim` of each corner after its deck was changed to start from a supply ramp. The planted fault (the OTA's Miller capacitors at a quarter of their area) fails the phase margin row, as the faults check of the same run showed. `signoff/pending` lists every row that is not met, with its reason.
+The OTA output common mode at the CMFB balance lies between 0.588 and 0.610 V at every corner and both speeds (ota_gain). At slow_cold and fast speed the nulling device's resistance rises more than 1/gm2, so the loop zero falls to about 15 MHz and the loop crosses at 180 MHz. The first cut's figure there (92.8 degrees) came from an operating point that ngspice found only through its transient fallback. The OTA benches now set a 1 TΩ shunt on every node, which gives the inner plates of the switched capacitors a DC level, and their operating points converge as DC solutions. The planted fault (the OTA's Miller capacitors at a quarter of their area) takes the phase margin to 36.7 degrees at typ in a `signoff sim` of ota_loop. `signoff/pending` lists every row that is not met, with its reason.
+
+bias_gen, the comparator, the bootstrapped switch and phase_gen were also run once each at four crossed corners outside CI (`benches/crossed/`, `doc/notes/crossed-corners.md`), and meet their rows there. The reworked OTA misses its phase margin at the typical process, 1.32 V and 85 C (59.8 degrees) and the settling row at 1.08 V and 85 C with either passive corner (0.52 and 0.64 mV). The CMFB loop and the whole circuit have not been run at the crossings.
+
+## Benches
+
+| bench | what it shows | corners | cost per run |
+|---|---|---|---|
+| ota_gain | least DC gain over ±Vref output, output common mode at the CMFB balance | 4 corners × 2 speeds | about 1 CPU-minute |
+| ota_loop | differential loop gain and phase margin in the amplifying-phase network with the stage's loads | 4 × 2 | about 1 CPU-minute |
+| cmfb_loop | common-mode loop gain and phase margin through the switched CMFB | 4 × 2 | about 1 CPU-minute |
+| ota_offset | residue offset at mid-scale under mismatch | typ, 30 samples | about 5 CPU-seconds a sample |
+| settling | residue error 24 ns into the amplifying phase after a full-scale step, core with phase_gen and sub-ADC | 4 | about 3 CPU-minutes |
+| bias_startup | bias start-up after the supply ramp and after power-down, inside a stated current window | 4 | about 1.5 CPU-minutes |
+| comp_offset | comparator threshold error in its stage under mismatch | 4 × 30 samples | 7 to 9 CPU-minutes a corner |
+| late_word | first residue with the control word 0.2 ns and 10 ns after the edge | 4 | about 3 CPU-minutes |
+| wake | whole circuit from the supply ramp, ideal words, release to the first valid conversion | 4 | about 26 CPU-minutes |
+| convert | whole circuit, one calibration pass, ten levels, supply power | typ | about 85 CPU-minutes |
+| convert_corners | whole circuit, one calibration pass, four levels | 4 | about 70 CPU-minutes |
+| benches/crossed (outside CI) | bias_gen, comparator, bootstrapped switch and phase_gen at the crossed corners | 4 crossings | 1 to 9 CPU-minutes each |
+| layout/leaves.toml (outside CI) | DRC, LVS and C1 to C2 ratio of the drawn capacitor array and switches | 4 | under 1 CPU-minute |
 
 ### Run time
 
-| run | wall time on one core, min |
-|---|---|
-| convert (ten levels, 15.8 µs) | 69 |
-| convert_corners (four levels, 12.8 µs), typ / slow / slow_cold / fast | 57 / 52 / 55 / 57 |
-| wake (4.8 µs), typ / slow / slow_cold / fast | 21 / 20 / 21 / 22 |
-| settling (0.7 µs) | 3 |
-| whole `.ci/run` on 8 cores | 85 |
+The clean-clone `.ci/run` of commit a9e56e5 (a fresh `git clone`, `CI=true`, an empty HOME, on this 8-core machine, with other work on the machine for part of the time) started at 08:23. Its build, the three Icarus logic runs and the 16 Python tests passed within 4 minutes. The block benches finished within the first 10 minutes, and the wake runs took about 26 minutes of CPU each. The convert run and the four convert_corners runs were still going when this page was written, about 75 minutes in, so the whole run's verdict and total are not given here. From the CPU time of its processes the whole run costs about 500 CPU-minutes (about 105 for wake, 85 for convert, 280 for convert_corners and 30 for the rest), against the 200 CPU-minute budget of the plan, which keeps `ci_time` on the pending list.
 
-The whole run used about 460 CPU-minutes against the 200 CPU-minute budget of the plan. The time goes into the PSP model, which is evaluated for every one of the about 670 transistors at every iteration, and into the 250 to 300 time points that each clock cycle needs around its edges.
+| run | CPU time, min |
+|---|---|
+| convert (ten levels, 15.8 µs) | about 85 |
+| convert_corners (four levels, 12.8 µs), each corner | about 70 |
+| wake (4.8 µs), each corner | about 26 |
+| settling (0.7 µs), each corner | about 3 |
+
+The time goes into the PSP model, which is evaluated for every one of the about 700 transistors at every iteration, and into the 250 to 300 time points that each clock cycle needs around its edges.
 
 ## Using the project
 
@@ -76,6 +98,7 @@ You need the tools of the machine image: xschem, ngspice 45 with d_cosim, Verila
 | `make typ` | builds the netlists and the logic, then converts ten levels on the whole transistor circuit at the typical corner and prints each code against the ideal |
 | `make check` | the test command: builds everything from source, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make wake MODE=fast` | prints the release-to-valid time of the whole circuit (`CORNER=` picks the corner) |
+| `make layout` | draws the capacitor array, the switches and the core frame in Magic into `build/layout/` |
 
 `.ci/run` installs the Debian and Python packages and runs `make check`.
 
@@ -98,5 +121,7 @@ You need the tools of the machine image: xschem, ngspice 45 with d_cosim, Verila
 ## Verification
 
 Every leaf cell is an xschem schematic netlisted by `make netlist`. Every MOS takes its junction areas and perimeters from the kit's subcircuit, which computes them from w and ng. Long nets carry estimated wire loads (the kit's `cparasitic`) until the core is drawn. The benches in `benches/` are plain ngspice decks that `signoff` runs at the corners of `signoff/flowcal_adc.limits.toml`. Whole-circuit benches run the logic through d_cosim with Verilator, with the bridges at the kit flip-flops' clock-to-output of about 0.2 ns.
+
+The capacitor array and the switches are drawn in Magic Tcl (`make layout`, `layout/README.md`). They pass the kit's KLayout DRC and LVS in the configuration `layout/leaves.toml`, which stays outside `signoff/` until the whole core is drawn. The OTA and CMFB are not drawn yet, so every bench still simulates the schematic.
 
 The plan's review is in `doc/design_review.rst`, and each design failure met while building is in `doc/notes/`.
