@@ -35,7 +35,7 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 ## Results
 
-The OTA, the CMFB and the vcms driver were reworked for slewing at slow_cold (see `doc/notes/` and rows 13 to 25 of `doc/design_review.rst`). Every figure below is from the schematic (leaf cells with estimated wire loads). Nothing of the core is extracted yet, so no figure comes from an extracted layout, and the model is not built yet. The block rows were taken with `signoff sim` of each bench at every corner on the committed schematics. The whole-circuit rows come from the clean-clone `.ci/run` of the same design that the run-time section describes.
+The OTA, the CMFB and the vcms driver were reworked for slewing at slow_cold (see `doc/notes/` and rows 13 to 25 of `doc/design_review.rst`). Every figure below is from the schematic (leaf cells with estimated wire loads). Nothing of the core is extracted yet, so no figure comes from an extracted layout, and the model is not built yet. The block rows were taken with `signoff sim` of each bench at every corner on the committed schematics, and the clean-clone run gave the same figures. The whole-circuit rows come from the clean-clone `.ci/run` of the same design that the run-time section describes.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
