@@ -48,7 +48,7 @@ The OTA, the CMFB and the vcms driver were reworked for slewing at slow_cold (se
 | comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | met (comparator unchanged, figures from the crossed-corner runs) |
 | ten levels after calibration, whole circuit (LSB) | ≤ 2 | not read | | | | not read before this was written; met in the first cut (0.60) |
 | supply power while converting (mW) | ≤ 2.8 | not read | | | | not read before this was written; the OTA takes 1.05 mW and its bias 0.14 mW in ota_gain |
-| four levels after calibration, whole circuit (LSB) | ≤ 2 | not read | 2.30 | not read | not read | missed at slow; typ, slow_cold, fast not read before this was written |
+| four levels after calibration, whole circuit (LSB) | ≤ 2 | 1.30 | 2.30 | 7.40 | not read | missed at slow and slow_cold; fast not read before this was written |
 | residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 0.5 | 3.7 | 11 | 0.5 | project row, met |
 | residue offset, mean ± 3σ of 30 samples at typ (mV) | ± 15 | −17.2 / +17.8 | | | | project row, missed |
 | SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
