@@ -54,7 +54,7 @@ The OTA, the CMFB and the vcms driver were reworked for slewing at slow_cold (se
 | SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
 | model agreement with the transistors (mV) | ≤ 0.6 | | | | | model not built |
 
-The OTA output common mode at the CMFB balance lies between 0.588 and 0.610 V at every corner and both speeds (ota_gain). At slow_cold and fast speed the nulling device's resistance rises more than 1/gm2, so the loop zero falls to about 15 MHz and the loop crosses at 180 MHz. The first cut's figure there (92.8 degrees) came from an operating point that ngspice found only through its transient fallback. The OTA benches now set a 1 TΩ shunt on every node, which gives the inner plates of the switched capacitors a DC level, and their operating points converge as DC solutions. The planted fault (the OTA's Miller capacitors at a quarter of their area) takes the phase margin to 36.7 degrees at typ in a `signoff sim` of ota_loop. `signoff/pending` lists every row that is not met, with its reason.
+The OTA output common mode at the CMFB balance lies between 0.588 and 0.610 V at every corner and both speeds (ota_gain). At slow_cold and fast speed the nulling device's resistance rises more than 1/gm2, so the loop zero falls to about 15 MHz and the loop crosses at 180 MHz. The first cut's figure there (92.8 degrees) came from an operating point that ngspice found only through its transient fallback. The OTA benches now set a 1 TΩ shunt on every node, which gives the inner plates of the switched capacitors a DC level, and their operating points converge as DC solutions. The planted fault (the OTA's Miller capacitors at a quarter of their area) takes the phase margin to 36.7 degrees at typ in a run of the ota_loop deck with the patched OTA. The faults check of the clean-clone run was not reached before this page was written. `signoff/pending` lists every row that is not met, with its reason.
 
 bias_gen, the comparator, the bootstrapped switch and phase_gen were also run once each at four crossed corners outside CI (`benches/crossed/`, `doc/notes/crossed-corners.md`), and meet their rows there. The reworked OTA misses its phase margin at the typical process, 1.32 V and 85 C (59.8 degrees) and the settling row at 1.08 V and 85 C with either passive corner (0.52 and 0.64 mV). The CMFB loop and the whole circuit have not been run at the crossings.
 
