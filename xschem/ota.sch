@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage Miller OTA, folded-cascode first stage, AC-coupled class-AB output} 0 -200 0 0 0.6 0.6 {}
+T {Two-stage OTA, folded-cascode first stage compensated into its fold nodes, AC-coupled class-AB output} 0 -200 0 0 0.6 0.6 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
@@ -41,18 +41,18 @@ C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1520 -30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1520 0 0 0 {name=l16 sig_type=std_logic lab=tail}
 T {input pair, separate instance from M1P for mismatch} 1560 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MLP l=1u w=168u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MLP l=2u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l17 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {fold sink, about 245 uA: the whole tail can be steered into it and the branch keeps 20 uA} 2060 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MLN l=1u w=168u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink, about 245 uA: the whole tail can be steered into it and the branch keeps 20 uA; L = 2 um lowers its gm/Id, so its threshold spread adds less to the offset} 2060 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MLN l=2u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l21 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {fold sink, W/L 168 keeps its saturation voltage near 0.16 V at slow} 2560 -90 0 0 0.2 0.2 {}
+T {fold sink, W/L 56 keeps it saturated with the fold node near 0.13 V at slow_cold} 2560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MCAP l=0.5u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=vcas}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 980 400 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 370 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {40 uA into the sink diode, so the 0.7 pF of sink gates charges within 60 ns of release} 1060 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MRL l=1u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MRL l=2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l37 sig_type=std_logic lab=rl}
 C {lab_pin.sym} 1480 400 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {sink diode, ten fingers of the sink finger; ratio trimmed for the branch current} 1560 310 0 0 0.2 0.2 {}
+T {sink diode, 1:5.6 of the sink at its L} 1560 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MRLC l=0.5u w=25u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1980 400 0 0 {name=l42 sig_type=std_logic lab=vcas}
@@ -131,12 +131,12 @@ C {lab_pin.sym} -20 1200 0 0 {name=l74 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 20 1170 0 0 {name=l75 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 20 1200 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {top cascode} 60 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MNK l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MNK l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l77 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 480 1200 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 520 1230 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1200 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {feeds the top cascode bias, about 8 uA} 560 1110 0 0 0.2 0.2 {}
+T {feeds the top cascode bias, about 8 uA, 1:28 of the sink at its L} 560 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPKD l=1u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1230 0 0 {name=l81 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 980 1200 0 0 {name=l82 sig_type=std_logic lab=vcasp}
@@ -249,54 +249,24 @@ C {lab_pin.sym} 1480 2400 0 0 {name=l150 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1520 2370 0 0 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 2400 0 0 {name=l152 sig_type=std_logic lab=vdd}
 T {class-AB gate level, own diode so the refresh charge stays off ibias} 1560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MNBC l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MNBC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2370 0 0 {name=l153 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1980 2400 0 0 {name=l154 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2020 2430 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 2400 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {feeds the class-AB diode, about 8 uA} 2060 2310 0 0 0.2 0.2 {}
+T {feeds the class-AB diode, about 8 uA, 1:28 of the sink at its L} 2060 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 2400 0 0 {name=CBC model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 2370 0 0 {name=l157 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 2500 2430 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {300 fF holds vbc against the refresh charge} 2560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2770 0 0 {name=l159 sig_type=std_logic lab=zp}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 0 {name=l159 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 0 2830 0 0 {name=l160 sig_type=std_logic lab=outp}
-T {Cc = 0.8 pF, set by settling at the slow corners} 60 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 2770 0 0 {name=l161 sig_type=std_logic lab=zn}
+T {Cc = 1.05 pF into the fold node (indirect compensation): no right-half-plane zero, so no nulling device; set by settling at slow_cold against phase margin at fast} 60 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2770 0 0 {name=l161 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 500 2830 0 0 {name=l162 sig_type=std_logic lab=outn}
-T {Cc = 0.8 pF} 560 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2800 0 0 {name=MZP l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2770 0 0 {name=l163 sig_type=std_logic lab=zp}
-C {lab_pin.sym} 980 2800 0 0 {name=l164 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 1020 2830 0 0 {name=l165 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1020 2800 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {triode nulling device, Vgs and Vs copy MR2, so R tracks 1/gm2 at both speeds} 1060 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=MZN l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2770 0 0 {name=l167 sig_type=std_logic lab=zn}
-C {lab_pin.sym} 1480 2800 0 0 {name=l168 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 1520 2830 0 0 {name=l169 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1520 2800 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {triode nulling device} 1560 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2800 0 0 {name=MPZ l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 2830 0 0 {name=l171 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 1980 2800 0 0 {name=l172 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2020 2770 0 0 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 2800 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {feeds the nulling bias stack, 1:1} 2060 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2800 0 0 {name=MR2 l=0.15u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 2770 0 0 {name=l175 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 2480 2800 0 0 {name=l176 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 2520 2830 0 0 {name=l177 sig_type=std_logic lab=vr1}
-C {lab_pin.sym} 2520 2800 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {stack top, channel length of MZP so the triode device tracks it} 2560 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MR1 l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3170 0 0 {name=l179 sig_type=std_logic lab=vr1}
-C {lab_pin.sym} -20 3200 0 0 {name=l180 sig_type=std_logic lab=vr1}
-C {lab_pin.sym} 20 3230 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3200 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {stack bottom, copies the xp level} 60 3110 0 0 0.2 0.2 {}
+T {Cc = 1.05 pF into the fold node} 560 2710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 3200 0 0 {name=CREF model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3170 0 0 {name=l183 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 500 3230 0 0 {name=l184 sig_type=std_logic lab=vss}
@@ -367,12 +337,6 @@ C {lab_pin.sym} -20 4000 0 0 {name=l226 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 4030 0 0 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 4000 0 0 {name=l228 sig_type=std_logic lab=vss}
 T {pd} 60 3910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 4000 0 0 {name=MS7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 3970 0 0 {name=l229 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 480 4000 0 0 {name=l230 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 520 4030 0 0 {name=l231 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 4000 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {pd} 560 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4000 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3970 0 0 {name=l233 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 980 4000 0 0 {name=l234 sig_type=std_logic lab=pd}
@@ -386,13 +350,13 @@ C {lab_pin.sym} 1520 4030 0 0 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 4000 0 0 {name=l240 sig_type=std_logic lab=vss}
 T {pd} 1560 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4000 0 0 {name=MS10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3970 0 0 {name=l241 sig_type=std_logic lab=zp}
+C {lab_pin.sym} 2020 3970 0 0 {name=l241 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1980 4000 0 0 {name=l242 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2020 4030 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 4000 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {pd: keeps the Cc plates from floating} 2060 3910 0 0 0.2 0.2 {}
+T {pd: keeps the fold node and the Cc plate from floating} 2060 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4000 0 0 {name=MS11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 3970 0 0 {name=l245 sig_type=std_logic lab=zn}
+C {lab_pin.sym} 2520 3970 0 0 {name=l245 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2480 4000 0 0 {name=l246 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2520 4030 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 4000 0 0 {name=l248 sig_type=std_logic lab=vss}

@@ -1,5 +1,7 @@
 # OTA Miller-zero nulling device
 
+This device is no longer in the OTA: its bias stack ran out of headroom at 1.08 V and -40 C, and the compensation capacitors now go into the fold nodes instead (see the settling-attempts note, section on compensation into the fold nodes). The history below is kept for the reason.
+
 ## What failed
 
 With the triode nulling devices MZP and MZN at 4/0.15 um and the bias stack MR1, MR2 at the channel length of the output NMOS (0.8 um), ota_loop at the typical corner showed a loop gain that flattened at about 5 dB from 20 MHz to 100 MHz. The crossover moved to 248 MHz, far above the Miller crossover of about 45 MHz. Widening the nulling devices to 12 um fixed fast speed, but at low power the fast corner then gave 17 degrees and slow_cold gave -11 degrees, with the crossover again pushed above 140 MHz by a shelf.

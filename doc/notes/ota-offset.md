@@ -44,3 +44,15 @@ Each group of devices below was given its mismatch alone, with the same 30 seeds
 The fold sinks give about 70% of the variance. Their current is 130 µA at a low overdrive, so their transconductance is close to that of the input pair, and a sink threshold error reaches the input almost unscaled. The input pair gives about 20%. Four times the sink gate area halves the sink threshold spread, and a higher sink overdrive lowers its transconductance. Either cuts the largest term, and both cost headroom at the fold node at slow_cold.
 
 The OTA's bias and common-mode devices give no differential offset, but with their mismatch alone one seed of 30 moved the output common mode by more than 0.1 V (a first version of the bench printed no figure then). The output common mode therefore spreads with a sigma of about 32 mV at the typical corner, which the redesigned OTA should be checked for at 1.08 V.
+
+## After the folded-cascode rework
+
+The reworked OTA (fold sinks 168/1 µm, carrying about 245 µA at typ) gave −17.2 / +17.8 mV at 3σ in the clean-clone run, against ±15 mV: the sinks, in weak inversion at gm/Id of about 23 V⁻¹, had 3.6 times the transconductance of the input pair. A longer sink lowers gm/Id at the same area. `signoff sim ... ota_offset --corner typ` (30 samples) and ota_gain at four corners, on the schematic with Cc into the fold nodes:
+
+| fold sinks (and their 1:5.6 and 1:28 replicas) | offset at 3σ (mV) | least gain (dB) |
+|---|---|---|
+| 168/1 µm (before) | 17.8 | 66.3 |
+| 56/3 µm, vcas raised | 11.8 | 52.0 at slow, fast speed: the fold node rose to 0.29 V, the NMOS cascode and the top PMOS went into triode |
+| 112/2 µm, vcas unchanged (taken) | 13.1 | 66.3 at slow, low power; 68.8 at fast speed |
+
+The sink diode MRL and the devices that copy the sink current into the top cascode bias (MNK) and the class-AB diode (MNBC) take the sink's channel length, so their ratios hold.

@@ -34,3 +34,24 @@ The fold branches, cascodes, class-AB drive and vcms follower of the first-stage
 | 7 | longer fold cascode, sink and output NMOS (L 1, 1.5 and 2 µm) | 68.0 | 0.87 / 3.47 / 4.72 | not run |
 
 Attempt 6 is the design in the project, because attempt 4 leaves the gain row, met in the first cut, 0.9 dB short at slow. The residue settling row stays pending at slow and slow_cold with the figures of the README. The next step is the common-mode swing at the start of the phase, which a faster CMFB path (a continuous-time sense in parallel with the switched one) would address without touching the differential loop.
+
+## Compensation into the fold nodes
+
+The phase margin at slow_cold and fast speed was 37.8 degrees with the triode nulling device. An operating-point table of the ota_loop deck at slow_cold (run by hand from the deck that `signoff sim` wrote) showed why: the bias stack of the nulling device (MR2 on MR1) needs 1.03 V, so its current source MPZ had 45 mV across it and sat in triode. The nulling device then had 0.61 V of gate drive instead of 0.63 V and 7.1 kΩ against 1/gm2 = 0.97 kΩ, so the zero fell to about 30 MHz. The stack needs the output NMOS's gate-source voltage plus a 0.15 µm device's threshold at -40 C (0.43 + 0.56 V), which a 1.08 V supply cannot carry with a current source on top, so no sizing of the stack fixes it.
+
+Cc now runs from each output to its fold node (fp, fn), the low-impedance source of the NMOS cascode (indirect compensation). The feed-forward current through Cc lands in a node of impedance 1/gm of the cascode instead of the first-stage output, so the right-half-plane zero moves far above the crossover and no nulling device is needed. The nulling devices, their bias stack and its power-down switch are gone. Every figure below is from `signoff sim` of the ota_loop deck (four corners, both speeds) and of the settling deck at slow_cold, on the schematic with Cc moved, before the fold-sink change of the offset note unless stated.
+
+| attempt | change | phase margin, least over corners and speeds | settling at slow_cold (mV) |
+|---|---|---|---|
+| 8a | Cc 0.8 pF into the fold nodes | 52.7 (fast, fast speed) | not run |
+| 8b | Cc 0.5 pF | 38.0 | not run |
+| 8c | Cc 1.2 pF | 64.2 | 0.83 (slow 0.019) |
+| 8d | Cc 1.5 pF | 69.7 | 2.22 (slow 0.19) |
+| 8e | 8c with the class-AB capacitors at 17 µm | 64.0 | 0.81 |
+| 8f | Cc 1.0 pF | 60.5 | 0.50 |
+| 8g | 8f with 1 kΩ rppd in series with Cc | 71.8 | 1.35 |
+| 8h | 8c with 1 kΩ in series | 79.2 | 2.34 |
+| 8i | Cc 1.1 pF, fold sinks 112/2 µm | 62.0 | 0.44 |
+| 8j | Cc 1.05 pF, fold sinks 112/2 µm (taken) | 60.9 | 0.36 |
+
+The series resistor of 8g and 8h raises the small-signal margin but adds a slow pole-zero pair, so the large-signal settling gets worse; it was dropped. In 8c the settling bench at slow_cold, with the inner nodes saved, showed the first stage slewing for about 10 ns (xp down to 0.23 V, MN2P off) and then an exponential tail of about 4.6 ns, the closed-loop pole of a loop that crosses at 50 MHz. A smaller Cc moves that pole up and costs phase margin at the fast corner, where the loop crosses at 100 MHz against the output pole. Attempt 8j meets both rows at every corner: settling 0.059 / 0.011 / 0.362 / 0.011 mV at typ / slow / slow_cold / fast, phase margin 60.9 to 71.8 degrees. The margins are small at slow_cold (settling) and at fast (phase margin); the drawn layout's wiring at the fold nodes will take some of them.
