@@ -28,8 +28,11 @@ rinn vinn_src vinn 100
 cinp vinp 0 2p
 cinn vinn 0 2p
 
-* Clock, reset and modes
-vclk clk 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+* Clock: 20 MHz with 0.2 ns edges through the pin's 50 ohm source impedance
+vclk clk_source 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+rclk clk_source clk 50
+
+* Reset and modes
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
 vpd pd 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 vspeed speed 0 {vdd}

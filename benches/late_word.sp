@@ -18,9 +18,10 @@ rinn vinn_src vinn 100
 cinp vinp 0 2p
 cinn vinn 0 2p
 
-* Clock: 20 MHz
+* Clock: 20 MHz with 0.2 ns edges through the pin's 50 ohm source impedance
 .param t0=400n tr=0.2n
-vclk clk 0 pulse(0 {vdd} {t0-100n} {tr} {tr} {25n-tr} 50n)
+vclk clk_source 0 pulse(0 {vdd} {t0-100n} {tr} {tr} {25n-tr} 50n)
+rclk clk_source clk 50
 * Power up with pd asserted and release it at 30 ns; the run starts from zero (uic)
 * because the whole-circuit operating point does not converge at slow_cold
 vpd pd 0 pwl(0 0 10n {vdd} 30n {vdd} 30.2n 0)

@@ -19,9 +19,10 @@ cinp vinp 0 2p
 cinn vinn 0 2p
 
 * Clock: 20 MHz idle cycles from the power-down release as in the wake count,
-* then one amplifying phase stretched to 200 ns for the final value
+* then one amplifying phase stretched to 200 ns for the final value, 0.2 ns edges
+* through the pin's 50 ohm source impedance
 .param t0=400n tr=0.2n
-vclk clk 0 pwl(0 0
+vclk clk_source 0 pwl(0 0
 + {t0-350n} 0 {t0-350n+tr} {vdd} {t0-325n} {vdd} {t0-325n+tr} 0
 + {t0-300n} 0 {t0-300n+tr} {vdd} {t0-275n} {vdd} {t0-275n+tr} 0
 + {t0-250n} 0 {t0-250n+tr} {vdd} {t0-225n} {vdd} {t0-225n+tr} 0
@@ -32,6 +33,7 @@ vclk clk 0 pwl(0 0
 + {t0} 0 {t0+tr} {vdd} {t0+25n} {vdd} {t0+25n+tr} 0
 + {t0+50n} 0 {t0+50n+tr} {vdd} {t0+75n} {vdd} {t0+75n+tr} 0
 + {t0+275n} 0 {t0+275n+tr} {vdd} {t0+300n} {vdd})
+rclk clk_source clk 50
 
 * Power up with pd asserted and release it at 30 ns
 vpd pd 0 pwl(0 0 10n {vdd} 30n {vdd} 30.2n 0)
