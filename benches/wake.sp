@@ -28,8 +28,9 @@ rinn vinn_src vinn 100
 cinp vinp 0 2p
 cinn vinn 0 2p
 
-* Clock runs through the sleep
-vclk clk 0 pulse(0 {vdd} {tck/2} 0.2n 0.2n {tck/2-0.2n} {tck})
+* Clock runs through the sleep, 0.2 ns edges through the pin's 50 ohm source impedance
+vclk clk_source 0 pulse(0 {vdd} {tck/2} 0.2n 0.2n {tck/2-0.2n} {tck})
+rclk clk_source clk 50
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
 vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+0.2n} 0)
 vspeed speed 0 {vdd}
@@ -46,8 +47,9 @@ set num_threads=1
 save v(vinp) v(vinn) v(clk) v(pd) v(xdut.top_a) v(xdut.boot_en) v(dvalid) v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd)
 
-* Wake count, six conversions and the last code's latency
-let tstop = 310n + 90 * @vclk[pulse][6]
+* Wake count, three conversions and the last code's latency: the third code's dvalid
+* rises about 47 cycles after release, so the run ends 55 cycles after release
+let tstop = 310n + 55 * @vclk[pulse][6]
 tran 2n $&tstop uic
 
 * Record for the code measurement
