@@ -65,7 +65,7 @@ vcmref cmref_source 0 0.5
 rcmref cmref_source vcmref 1k
 cctrl ctrl 0 100f
 rctrl ctrl vcmref 100k
-xcmfb outp outn ctrl vcm vcmref ph1 ph1b ph2 ph2b vdd 0 cmfb
+xcmfb outp outn ctrl vcm vcmref refn ph1 ph1b ph2 ph2b pd vdd 0 cmfb
 xsub vdd 0 vinp vinn outp outn selvin selvinb strobe vtp vtn hi lo subadc
 xwire_vinap vinap 0 cparasitic C=15f
 xwire_vinan vinan 0 cparasitic C=15f
