@@ -5,3 +5,53 @@ The first `phase_gen` was built from the kit's standard cells (74 cells, 590 tra
 `phase_gen` is now drawn with its own static CMOS gates: one complex gate per switch drive on a static latch per word bit, 360 transistors. The top-plate and summing switches at vcms became NMOS alone. The same 0.9 µs window then took 178 s against 348 s before.
 
 The whole-circuit decks also take the default relative tolerance of 1e-3 instead of the configuration's 1e-4. In the settling deck the final residue agreed within 10 µV between the two (299.86 mV) while the time points per clock cycle fell from 365 to 146. The trapezoidal method was faster but off by 2 to 4 mV on the same residue, so Gear is kept.
+
+## Where a clock cycle's time goes
+
+Figures from copies of the convert deck with the transient cut to 1.5 µs (or 1.0 µs), each run by hand on one thread at the schematic level, with an ngspice `stop` at 0.5 µs so that the cost of the window 0.5 to 1.5 µs (20 clock cycles, during calibration) is read apart from the supply ramp and reset. The machine ran 8 to 30 other ngspice jobs at the same time, so the CPU seconds carry about 10% of noise; the time points and Newton iterations are exact and repeat from run to run.
+
+- About 280 time points per clock cycle, and about 250 of them lie within 3 ns after the clock edges (about 150 after the rising edge, about 100 after the falling edge). Between the edges the step is at its 2 ns limit.
+- The device evaluation takes 88% of the analysis time (matrix load 206 s of 234 s in the 1.0 µs copy at the typical corner), the sparse factorisation 7%.
+- Each accepted time point takes about 4.9 Newton iterations on average, and about 27% of the attempted points are rejected (1859 of 6757 in the 1.0 µs copy).
+
+## Attempts
+
+Typical corner unless named; window points are accepted time points from 0.5 to 1.0 µs (10 cycles) or 0.5 to 1.5 µs (20 cycles).
+
+| attempt | window points per cycle | Newton iterations of the 1.0 µs copy | CPU-s per cycle | kept |
+|---|---|---|---|---|
+| first cut, reltol 1e-3, 0.5 to 1.5 µs, typ | 281 | | 12.0 | reference |
+| first cut, reltol 1e-3, 0.5 to 1.5 µs, slow_cold | 280 | | 11.7 | reference |
+| trtol 14 or 1 (default 7) | 275, unchanged | 24165, unchanged | | no |
+| itl4 30 or 100 (default 10) | 275, unchanged | 24165, unchanged | | no |
+| abstol 1e-10, vntol 1e-5 | 276 | 23095 (-4%) | | no |
+| reltol 2e-3 | 218 (-21%) | 19637 (-19%) | | no, residue further from the 1e-4 run (below) |
+| reltol 5e-3 | 156 (-43%) | 14538 (-40%) | | no, residue further from the 1e-4 run (below) |
+| every channel length in `phase_gen` at 0.13 µm (a probe only, the phase order is lost) | 228 (-17%) | 20151 (-17%) | | no |
+| clock from a smooth source without breakpoints (tanh of a sine, 0.3 ns edges) | 42 | | | no, the steps jumped over the clock edges (2 clock crossings in 10 cycles) |
+| `phase_gen` non-overlap delays as one long-channel inverter each (below) | 267 (-3%) | 23181 (-4%) | | yes |
+| the kept `phase_gen` with the clock through 50 Ω, 0.5 to 1.5 µs, typ | 273 | | 11.7 | |
+| the same, slow_cold | 274 | | 11.9 | |
+
+The truncation-error options (`trtol`) and the Newton limit (`itl4`) change nothing, so the steps are set neither by the local truncation error nor by failed Newton solutions. They are set by the breakpoints of the sources and of the logic's bridges, after each of which ngspice restarts with a small step, and by the event-driven bridges, which make the analog solver back up to each digital event. Only `reltol` moves the point count, through the convergence of every node at every point. A clock without breakpoints is no way round: the solver then takes 2 ns steps straight across the clock edges.
+
+The kept `phase_gen` change takes each non-overlap delay from the complementary phase that already exists (ph2d from ph2b, ph1d from ph1b) through one inverter of 0.8 µm and 0.6 µm channel length, in place of two inverters in series from ph2 and ph1. It removes two sequential transitions from each clock edge and four transistors (370 left). Its phase order is in the note on the strobe order in `phase_gen`.
+
+## Tolerance check
+
+The wake deck (supply ramp, release, three conversions, 55 cycles after release) at the typical corner with the kept `phase_gen` and the clock through 50 Ω, run at reltol 1e-4 and at the candidates. The residue is v(xdut.outp) - v(xdut.outn) 0.3 ns before each rising clock edge, i.e. at the end of each amplifying phase, where the sampling bank takes it. The first residue of a conversion (cycle 1, the stage's amplified input) is the figure; later residues carry the difference doubled in each cycle.
+
+| run | codes | first residue against 1e-4 | CPU time of the whole deck |
+|---|---|---|---|
+| reltol 1e-4 | 702, 702, 702; valid_ns 415.1 | reference, -77.30 mV | 1436 s |
+| reltol 1e-3 (the decks' setting) | 702, 702, 702; valid_ns 415.1 | 46 to 109 µV | 669 s |
+| reltol 2e-3 | 702, 702, 702; valid_ns 415.1 | 67 to 125 µV | 568 s |
+| reltol 5e-3 | 702, 702, 702; valid_ns 415.1 | 95 to 112 µV | 441 s |
+
+The codes and the wake time agree at every tolerance, but no tolerance above 1e-4 that was run keeps the first residue within 20 µV of the 1e-4 run: the decks' own 1e-3 misses it by two to five times, most in the first conversion after release (109 µV) and least in the last (46 µV). The settling deck had agreed within 10 µV at 1e-3 (above), with an ideal control word and no logic; the whole circuit adds the calibration and code switching of every cycle, whose charge steps each point resolves to reltol. So the whole-circuit decks stay at 1e-3, the setting of the first cut, and its residue error against 1e-4 is now a measured figure and not a checked one. 5e-3 would cost two thirds of the 1e-3 run, with the residue difference grown from 46 to 109 µV to 95 to 112 µV (a fifth of an LSB of the 10-bit output).
+
+## What the whole-circuit runs cost now
+
+At reltol 1e-3 with the kept `phase_gen` and the clock through 50 Ω, on the loaded machine of these runs: about 11.7 CPU-seconds per cycle at typ and 11.9 at slow_cold in the convert window, against 12.0 and 11.7 before (the slow_cold pair is within the noise of the shared machine; its points fell from 280 to 274 per cycle). The wake deck, now 3.06 µs, took 669 CPU-seconds at typ (about 11 CPU-minutes, 10.9 CPU-seconds per cycle with the supply ramp). From these rates the convert run (316 cycles) costs about 60 CPU-minutes and each convert_corners run (256 cycles) about 50; from the clean-clone run's figures (85 and 70) less 3% they cost about 83 and 68. The whole-circuit share of CI is then about 290 to 410 CPU-minutes, against the 130 of the plan. The halving that the plan needs has not been found: the one setting that gives it fails the residue check, the edge rates inside `phase_gen` gave at most 17% even with every delay removed, and the rest of the cost is the device evaluation of about 680 transistors at every iteration.
+
+Levers left: fewer transistors in `phase_gen` (the twelve word latches take 96 and the drive gates about 200; the bank-select terms that several drives repeat could be shared), fewer breakpoints from the logic's bridges, and fewer idle cycles at the end of the convert benches (the last code arrives about 6 cycles before the end of the run).
