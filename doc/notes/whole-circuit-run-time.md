@@ -44,14 +44,16 @@ The wake deck (supply ramp, release, three conversions, 55 cycles after release)
 | run | codes | first residue against 1e-4 | CPU time of the whole deck |
 |---|---|---|---|
 | reltol 1e-4 | 702, 702, 702; valid_ns 415.1 | reference, -77.30 mV | 1436 s |
+| reltol 3e-4 | 702, 702, 702; valid_ns 415.1 | 23 to 28 µV | 920 s |
+| reltol 5e-4 | 702, 702, 702; valid_ns 415.1 | 33 to 56 µV | 778 s |
 | reltol 1e-3 (the decks' setting) | 702, 702, 702; valid_ns 415.1 | 46 to 109 µV | 669 s |
 | reltol 2e-3 | 702, 702, 702; valid_ns 415.1 | 67 to 125 µV | 568 s |
 | reltol 5e-3 | 702, 702, 702; valid_ns 415.1 | 95 to 112 µV | 441 s |
 
-The codes and the wake time agree at every tolerance, but no tolerance above 1e-4 that was run keeps the first residue within 20 µV of the 1e-4 run: the decks' own 1e-3 misses it by two to five times, most in the first conversion after release (109 µV) and least in the last (46 µV). The settling deck had agreed within 10 µV at 1e-3 (above), with an ideal control word and no logic; the whole circuit adds the calibration and code switching of every cycle, whose charge steps each point resolves to reltol. So the whole-circuit decks stay at 1e-3, the setting of the first cut, and its residue error against 1e-4 is now a measured figure and not a checked one. 5e-3 would cost two thirds of the 1e-3 run, with the residue difference grown from 46 to 109 µV to 95 to 112 µV (a fifth of an LSB of the 10-bit output).
+The codes and the wake time agree at every tolerance, but no tolerance above 1e-4 that was run keeps the first residue within 20 µV of the 1e-4 run. Every difference has the same sign and grows about as reltol to the power 0.6, so about 2e-4 would be needed, at about 1.6 times the cost of 1e-3. The decks' own 1e-3 misses it by two to five times, most in the first conversion after release (109 µV) and least in the last (46 µV). The settling deck had agreed within 10 µV at 1e-3 (above), with an ideal control word and no logic; why the whole circuit differs more was not traced. So the whole-circuit decks stay at 1e-3, the setting of the first cut, and its residue error against 1e-4 is now a measured figure and not a checked one. 5e-3 would cost two thirds of the 1e-3 run, with the residue difference grown from 46 to 109 µV to 95 to 112 µV (a fifth of an LSB of the 10-bit output).
 
 ## What the whole-circuit runs cost now
 
-At reltol 1e-3 with the kept `phase_gen` and the clock through 50 Ω, on the loaded machine of these runs: about 11.7 CPU-seconds per cycle at typ and 11.9 at slow_cold in the convert window, against 12.0 and 11.7 before (the slow_cold pair is within the noise of the shared machine; its points fell from 280 to 274 per cycle). The wake deck, now 3.06 µs, took 669 CPU-seconds at typ (about 11 CPU-minutes, 10.9 CPU-seconds per cycle with the supply ramp). From these rates the convert run (316 cycles) costs about 60 CPU-minutes and each convert_corners run (256 cycles) about 50; from the clean-clone run's figures (85 and 70) less 3% they cost about 83 and 68. The whole-circuit share of CI is then about 290 to 410 CPU-minutes, against the 130 of the plan. The halving that the plan needs has not been found: the one setting that gives it fails the residue check, the edge rates inside `phase_gen` gave at most 17% even with every delay removed, and the rest of the cost is the device evaluation of about 680 transistors at every iteration.
+At reltol 1e-3 with the kept `phase_gen` and the clock through 50 Ω, on the loaded machine of these runs: about 11.7 CPU-seconds per cycle at typ and 11.9 at slow_cold in the convert window, against 12.0 and 11.7 before (the slow_cold pair is within the noise of the shared machine; its points fell from 280 to 274 per cycle). The wake deck, now 3.06 µs, took 669 CPU-seconds at typ (about 11 CPU-minutes, 10.9 CPU-seconds per cycle with the supply ramp). From these rates the convert run (316 cycles) costs about 60 CPU-minutes and each convert_corners run (256 cycles) about 50; from the clean-clone run's figures (85 and 70) less 3% they cost about 83 and 68. The whole-circuit share of CI is then about 290 to 410 CPU-minutes, against the 130 of the plan. The halving that the plan needs has not been found: the one setting that gives it, reltol 5e-3, keeps the codes but doubles the residue difference in the later conversions (about 96 against 46 µV), the edge rates inside `phase_gen` gave at most 17% even with every delay removed, and the rest of the cost is the device evaluation of about 680 transistors at every iteration.
 
-Levers left: fewer transistors in `phase_gen` (the twelve word latches take 96 and the drive gates about 200; the bank-select terms that several drives repeat could be shared), fewer breakpoints from the logic's bridges, and fewer idle cycles at the end of the convert benches (the last code arrives about 6 cycles before the end of the run).
+Levers left: fewer transistors in `phase_gen` (the twelve word latches take 96 and the drive gates about 200; the bank-select terms that several drives repeat could be shared) and fewer breakpoints from the logic's bridges.
