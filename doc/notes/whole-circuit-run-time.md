@@ -57,3 +57,7 @@ The codes and the wake time agree at every tolerance, but no tolerance above 1e-
 At reltol 1e-3 with the kept `phase_gen` and the clock through 50 Ω, on the loaded machine of these runs: about 11.7 CPU-seconds per cycle at typ and 11.9 at slow_cold in the convert window, against 12.0 and 11.7 before (the slow_cold pair is within the noise of the shared machine; its points fell from 280 to 274 per cycle). The wake deck, now 3.06 µs, took 669 CPU-seconds at typ (about 11 CPU-minutes, 10.9 CPU-seconds per cycle with the supply ramp). From these rates the convert run (316 cycles) costs about 60 CPU-minutes and each convert_corners run (256 cycles) about 50; from the clean-clone run's figures (85 and 70) less 3% they cost about 83 and 68. The whole-circuit share of CI is then about 290 to 410 CPU-minutes, against the 130 of the plan. The halving that the plan needs has not been found: the one setting that gives it, reltol 5e-3, keeps the codes but doubles the residue difference in the later conversions (about 96 against 46 µV), the edge rates inside `phase_gen` gave at most 17% even with every delay removed, and the rest of the cost is the device evaluation of about 680 transistors at every iteration.
 
 Levers left: fewer transistors in `phase_gen` (the twelve word latches take 96 and the drive gates about 200; the bank-select terms that several drives repeat could be shared) and fewer breakpoints from the logic's bridges.
+
+## Wake bench length
+
+The wake bench now ends 55 cycles after release (3.06 µs) instead of 90, with three conversions after release. At slow_cold, with the kept `phase_gen` and the clock through 50 Ω, the 55-cycle run (`signoff sim`, reltol 1e-3) gave the codes 696, 696, 703 and valid_ns 1415.3. The same deck run to 90 cycles gave 696, 696, 703, 702, 703, 702, 704 and the same valid_ns 1415.3, so the shorter run reads the same figure there. At typ the 55-cycle run gave 702 in all three conversions (valid_ns 415.1); the 90-cycle run was not repeated there. The codes' check must then expect three conversions after release.
