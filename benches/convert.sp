@@ -16,11 +16,14 @@ vrefn refn_src 0 {vcm - vref/2}
 rrefp refp_src refp 10
 rrefn refn_src refn 10
 
-* Input levels in units of Vref, each held for one conversion
+* Input levels in units of Vref, each held for one conversion. Each pair near
+* -0.25 and +0.25 lies 0.1 mV on either side of the first decision's threshold as
+* found at typ (75.10 to 75.15 mV), so the first stage takes its +-1 DAC step on
+* one level of the pair and none on the other.
 vlevel level 0 pwl(
-+ 0 -0.95 10.475u -0.95 10.485u -0.667 10.975u -0.667 10.985u -0.433 11.475u -0.433
-+ 11.485u -0.233 11.975u -0.233 11.985u -0.067 12.475u -0.067 12.485u 0.05 12.975u 0.05
-+ 12.985u 0.2 13.475u 0.2 13.485u 0.417 13.975u 0.417 13.985u 0.7 14.475u 0.7 14.485u 0.933)
++ 0 -0.95 10.475u -0.95 10.485u -0.667 10.975u -0.667 10.985u -0.25075 11.475u -0.25075
++ 11.485u -0.2500833 11.975u -0.2500833 11.985u -0.067 12.475u -0.067 12.485u 0.05 12.975u 0.05
++ 12.985u 0.2500833 13.475u 0.2500833 13.485u 0.25075 13.975u 0.25075 13.985u 0.7 14.475u 0.7 14.485u 0.933)
 einp vinp_src 0 vol='vcm + v(level)*vref/2'
 einn vinn_src 0 vol='vcm - v(level)*vref/2'
 rinp vinp_src vinp 100

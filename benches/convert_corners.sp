@@ -16,9 +16,13 @@ vrefn refn_src 0 {vcm - vref/2}
 rrefp refp_src refp 10
 rrefn refn_src refn 10
 
-* Input levels in units of Vref, each held for one conversion
+* Input levels in units of Vref, each held for one conversion. The two middle
+* levels lie 0.1 mV outside the first decision's thresholds as found at typ
+* (75.10 to 75.15 mV), so the first stage takes its -1 and +1 DAC steps there with
+* the residue next to +-Vref/2.
 vlevel level 0 pwl(
-+ 0 -0.933 10.475u -0.933 10.485u -0.2 10.975u -0.2 10.985u 0.45 11.475u 0.45 11.485u 0.933)
++ 0 -0.933 10.475u -0.933 10.485u -0.25075 10.975u -0.25075 10.985u 0.25075 11.475u 0.25075
++ 11.485u 0.933)
 einp vinp_src 0 vol='vcm + v(level)*vref/2'
 einn vinn_src 0 vol='vcm - v(level)*vref/2'
 rinp vinp_src vinp 100

@@ -96,6 +96,17 @@ def test_offset_of_three_codes(tmp_path, capsys):
     assert 2.5 <= figure(out.out, 'max_error_lsb') <= 3.5
 
 
+def test_step_at_a_threshold_is_caught(tmp_path, capsys):
+    # two levels 0.2 mV apart across -Vref/4, the lower one two codes low, both counted
+    path = tmp_path / 'threshold.txt'
+    levels = [-0.0751, -0.0749]
+    write_record(path, levels, lambda index, vin: exact(vin) - (2 if index == 0 else 0))
+    status, out = run(capsys, 'convert', path, '--expect', '2')
+    assert status == 0
+    assert figure(out.out, 'conversions') == 2
+    assert figure(out.out, 'max_error_lsb') == pytest.approx(1.83, abs=0.01)
+
+
 def test_wrong_latency_fails(tmp_path, capsys):
     path = tmp_path / 'latency.txt'
     write_record(path, LEVELS, lambda index, vin: exact(vin))
