@@ -27,7 +27,7 @@ The calibration of run A gave the following words (in units of Vref).
 | A | 1.000488 | 1.001221 | 2.000366 | 0.999512 |
 | B | 1.002316 | 1.001831 | 2.003414 | 1.001343 |
 
-The redundant combinations of the seven points (a − b − c + d, f − g − d + e and b + f − 2d, each zero for a linear stage) stayed within 0.0017 for both banks. Run B, which started the same pass one conversion later, gave K1 = 1.001953 for bank A. One point (c) moved by 0.0020 (0.6 mV), while K2 was unchanged. The first calibration conversion after release differed from its repeat by 0.001 on point a, which moves K1 by 0.0005. So the words of a one-pass, one-conversion calibration scatter by about 0.0015, which moves the codes of one first-stage branch by about 0.4 LSB.
+The redundant combinations of the seven points (a − b − c + d, f − g − d + e and b + f − 2d, each zero for a linear stage) stayed within 0.0017 for both banks. Run B, which started the same pass one conversion later, gave K1 = 1.001953 for bank A. One point (c) moved by 0.0020 (0.6 mV), while K2 was unchanged. The first calibration conversion after release differed from its repeat by 0.001 on point a, which moves K1 by 0.0005. Run E, with the input of the convert bench through the calibration, gave the same residues and words for bank A as run A to the last bit. For bank B one point (c) moved by 0.0020 again, and the words became K1 = 1.003052, K2 = 1.002075 and G = 2.004639. So the words of a one-pass, one-conversion calibration scatter by about 0.0015, which moves the codes of one first-stage branch by about 0.4 LSB. Rebuilt with the words of run E, the levels of the table below move by 0.1 LSB at most and the steps stay below 0.1 LSB.
 
 Rebuilt with the words of run A, the decisions of runs A, C and D give these value errors before the output rounding.
 
@@ -50,7 +50,9 @@ The step across each threshold is therefore 0.2 LSB or less with these words, an
 
 ## Cause
 
-The 1.83 LSB was not reproduced on this design. Code 382 at -75.1 mV needs a value error of -1.33 LSB or more. On the -1 side that needs a K1 word of bank A about 0.005 above the step that the conversion takes, and on the 0 side a similar error in the words of bank B. Neither run A nor run B came within a third of that. A wrong word of bank A would also move every level on the same branch (-0.95, -0.667 and -0.433 Vref in the old bench) by about as much, while that run gave 0.60 LSB there. So the error of that run was local to the threshold, which the words alone do not explain. The runs here show no such local error down to 0.05 mV from the threshold.
+The 1.83 LSB was not reproduced on this design. Code 382 at -75.1 mV needs a value error of -1.33 LSB or more. On the -1 side that needs a K1 word of bank A about 0.005 above the step that the conversion takes, and on the 0 side a similar error in the words of bank B. Neither run A nor run B came within a third of that. A wrong K1 word of bank A would also move the other levels of the same branch (-0.95, -0.667 and -0.433 Vref in the old bench), unless a gain error of the same bank cancelled it there, while that run gave 0.60 LSB on them. The runs here show no error local to the threshold down to 0.05 mV from it.
+
+What the runs do show is how the words of a transistor run are made. Each point is one conversion, so a difference of 0.6 mV in one calibration residue between two runs of the same circuit moved K1 by 0.0015. Any change of the deck that makes the simulated residues less exact (a looser tolerance or time step, or a different clock edge) enters the words directly and shows first at the levels whose reconstruction uses one bank's K1 or K2 with the residue near ±Vref/2.
 
 ## Fix
 
@@ -58,4 +60,4 @@ The benches now hold pairs that straddle the thresholds as they sit at typ. The 
 
 ## Open
 
-The thresholds at slow, slow_cold and fast are not measured, so the corner levels may fall on the inner side there. The logic is unchanged because no cause was found in it.
+The thresholds at slow, slow_cold and fast are not measured, so the corner levels may fall on the inner side there. The logic is unchanged because no cause was found in it. A deck with other simulator settings should be checked against the words of run A before its codes at the thresholds are read.
