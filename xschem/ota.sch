@@ -167,19 +167,19 @@ C {lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 20 1570 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {CM mirror diode, turns the sign so the loop is negative; L 0.5u keeps its pole above 150 MHz} 60 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MN2P l=1.2u w=27u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MN2P l=1.6u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l101 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 480 1600 0 0 {name=l102 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 520 1630 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1600 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {output NMOS, 100 uA; L 1.2u for gain, W/L keeps xp above the stacked saturation voltages} 560 1510 0 0 0.2 0.2 {}
+T {output NMOS, 100 uA; L 1.6u for gain, W/L keeps xp above the stacked saturation voltages; its larger gate speeds the slow_cold step} 560 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1600 0 0 {name=MP2AP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1630 0 0 {name=l105 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980 1600 0 0 {name=l106 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 1570 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 1600 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {fixed output PMOS, 40 uA; L 1u for output resistance} 1060 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MN2N l=1.2u w=27u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MN2N l=1.6u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 0 {name=l109 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1480 1600 0 0 {name=l110 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1520 1630 0 0 {name=l111 sig_type=std_logic lab=vss}
@@ -260,13 +260,21 @@ C {lab_pin.sym} 2500 2370 0 0 {name=l157 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 2500 2430 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {300 fF holds vbc against the refresh charge} 2560 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2770 0 0 {name=l159 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 0 2770 0 0 {name=l159 sig_type=std_logic lab=rcp}
 C {lab_pin.sym} 0 2830 0 0 {name=l160 sig_type=std_logic lab=outp}
 T {Cc = 1.05 pF into the fold node (indirect compensation): no right-half-plane zero, so no nulling device; set by settling at slow_cold against phase margin at fast} 60 2710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 2770 0 0 {name=l161 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 500 2770 0 0 {name=l161 sig_type=std_logic lab=rcn}
 C {lab_pin.sym} 500 2830 0 0 {name=l162 sig_type=std_logic lab=outn}
 T {Cc = 1.05 pF into the fold node} 560 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 2800 0 0 {name=RCP w=2u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2770 0 0 {name=l163 sig_type=std_logic lab=rcp}
+C {lab_pin.sym} 1000 2830 0 0 {name=l164 sig_type=std_logic lab=fp}
+T {about 450 Ohm in series with Cc: a zero near 340 MHz gives the fast corner its phase margin} 1060 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 2800 0 0 {name=RCN w=2u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 2770 0 0 {name=l167 sig_type=std_logic lab=rcn}
+C {lab_pin.sym} 1500 2830 0 0 {name=l168 sig_type=std_logic lab=fn}
+T {series resistor of CCN} 1560 2710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 3200 0 0 {name=CREF model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 3170 0 0 {name=l183 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 500 3230 0 0 {name=l184 sig_type=std_logic lab=vss}

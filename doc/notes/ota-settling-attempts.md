@@ -55,3 +55,16 @@ Cc now runs from each output to its fold node (fp, fn), the low-impedance source
 | 8j | Cc 1.05 pF, fold sinks 112/2 µm (taken) | 60.9 | 0.36 |
 
 The series resistor of 8g and 8h raises the small-signal margin but adds a slow pole-zero pair, so the large-signal settling gets worse; it was dropped. In 8c the settling bench at slow_cold, with the inner nodes saved, showed the first stage slewing for about 10 ns (xp down to 0.23 V, MN2P off) and then an exponential tail of about 4.6 ns, the closed-loop pole of a loop that crosses at 50 MHz. A smaller Cc moves that pole up and costs phase margin at the fast corner, where the loop crosses at 100 MHz against the output pole. Attempt 8j meets both rows at every corner: settling 0.059 / 0.011 / 0.362 / 0.011 mV at typ / slow / slow_cold / fast, phase margin 60.9 to 71.8 degrees. The margins are small at slow_cold (settling) and at fast (phase margin); the drawn layout's wiring at the fold nodes will take some of them.
+
+After the fold sinks moved to L = 2 µm, the crossed corner X1 (slow process, 1.08 V, 85 C, res and cap at bcs) gave 59.85 degrees with attempt 8j, and the least gain was 66.3 dB at slow, low power. The output NMOS and a series resistor with Cc were tried next, with the same benches (X1 from `benches/crossed/crossed.toml`):
+
+| attempt | change from 8j | least phase margin, locked corners (X1) | settling at slow_cold (mV) | least gain (dB) |
+|---|---|---|---|---|
+| 8k | 250 Ω rppd in series with Cc | 67.3 (64.7) | 0.57 | not run |
+| 8l | output NMOS 36/1.6 µm | 53.9 at fast | 0.024 | 66.7 |
+| 8m | 8l with Cc 1.15 pF | 58.7 at fast | 0.32 | not run |
+| 8n | 8l with 250 Ω in series with Cc | 59.1 at fast | 0.18 | not run |
+| 8o | output NMOS 32/1.4 µm, 250 Ω | 63.3 (61.9) | 0.39 | 66.4 |
+| 8p | output NMOS 36/1.6 µm, 450 Ω (taken) | 61.8 (61.2) | 0.345 | 66.7 |
+
+The larger output NMOS speeds the step at slow_cold, because its gate swings less for the same pull-down current, but its gate capacitance at the first-stage output costs phase margin at the fast corner; the resistor in series with Cc puts a left-half-plane zero near 340 MHz that gives it back. Attempt 8p meets the settling and phase-margin rows at the four locked corners and at X1. The gain row keeps only 0.7 dB of margin at slow, low power, against the 2 dB asked of the corners; a longer output NMOS or fold cascode would take it at the cost of the margins above.
