@@ -60,6 +60,8 @@ proc mdac::start {cell} {
 # Leaves
 source [file join $mdac::root layout cap_array.tcl]
 source [file join $mdac::root layout mdac_switches.tcl]
+source [file join $mdac::root layout rows.tcl]
+source [file join $mdac::root layout ota.tcl]
 
 # Core: the leaves placed and joined, with room for the OTA and CMFB
 proc mdac::mdac_core {} {
