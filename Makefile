@@ -28,7 +28,7 @@ include rtl/rtl.mk
 
 # MDAC core layout (Magic), written to build/layout in one run
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_LEAVES := cap_array mdac_switches ota
+LAYOUT_LEAVES := cap_array mdac_switches ota cmfb
 LAYOUT_CELLS := $(LAYOUT_LEAVES) mdac_core
 LAYOUT_TCL   := $(wildcard layout/*.tcl)
 
@@ -37,7 +37,7 @@ layout: build/layout/done $(patsubst %,build/layout/lvs/%.spice,$(LAYOUT_LEAVES)
 # The OTA reads its sizes from its netlist. Device cells are named by Magic's seeded
 # generator, so stale ones are cleared first. Magic's GDS of the OTA then gets the
 # resistor layers that Magic leaves out.
-build/layout/done: $(LAYOUT_TCL) layout/res_layers.py build/spice/ota.spice
+build/layout/done: $(LAYOUT_TCL) layout/res_layers.py build/spice/ota.spice build/spice/cmfb.spice
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	LAYOUT_OUT=$(@D) LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl </dev/null

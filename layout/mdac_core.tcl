@@ -62,6 +62,7 @@ source [file join $mdac::root layout cap_array.tcl]
 source [file join $mdac::root layout mdac_switches.tcl]
 source [file join $mdac::root layout rows.tcl]
 source [file join $mdac::root layout ota.tcl]
+source [file join $mdac::root layout cmfb.tcl]
 
 # Core: the leaves placed and joined, with room for the OTA and CMFB
 proc mdac::mdac_core {} {
