@@ -1,8 +1,9 @@
 """Add the layers that Magic leaves out of an rhigh resistor to a GDS written by Magic
 
-Magic writes the kit's rhigh without EXTBlock (111/0) and nSD (7/0). Both are drawn here
-over the resistor's body (PolyRes, 128/0), 0.18 um beyond it on its long sides only, in
-every rhigh cell, so that the heads stay contact poly.
+Magic writes the kit's rhigh without EXTBlock (111/0) and nSD (7/0), with its body on
+PolyRes (128/0) and only its heads on GatPoly (5/0). As in the kit's own resistor cell,
+nSD and EXTBlock are drawn here 0.18 um around the whole resistor, body and heads
+(Rhi.c, Rhi.e), in every rhigh cell.
 """
 
 import sys
@@ -12,6 +13,7 @@ import klayout.db as db
 src, dst = sys.argv[1], sys.argv[2]
 layout = db.Layout()
 layout.read(src)
+poly = layout.layer(5, 0)
 polyres = layout.layer(128, 0)
 extblock = layout.layer(111, 0)
 nsd = layout.layer(7, 0)
@@ -20,7 +22,9 @@ n = 0
 for cell in layout.each_cell():
     if not cell.name.startswith("rhigh"):
         continue
-    region = db.Region(cell.shapes(polyres)).merged().sized(grow, 0)
+    whole = (db.Region(cell.shapes(poly)) + db.Region(cell.shapes(polyres))).merged()
+    # Square corners (mode 2), like the kit's cell
+    region = whole.sized(grow, grow, 2)
     cell.shapes(extblock).insert(region)
     cell.shapes(nsd).insert(region)
     n += 1
