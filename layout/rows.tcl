@@ -295,8 +295,10 @@ proc mdac::rows::draw_res {u x0 yc ch inst} {
 }
 
 # Draw a whole leaf: spec is a list of rows {kind name tokens}, kind n, p, res or cap.
-# ports: the schematic's ports, each given a trunk with its label at the top edge.
-proc mdac::rows::leaf {devs ports spec} {
+# ports: the schematic's ports, each given a trunk with its label at the nearer of the top
+# and bottom edges. inner: nets whose trunks go nearest the rows, so that their tracks are
+# shortest (the sensitive nodes), in that order.
+proc mdac::rows::leaf {devs ports spec {inner {}}} {
     variable risers; variable tpitch; variable cmargin; variable trpitch; variable trw; variable supw
     variable resmark {}
     array unset risers
@@ -454,6 +456,14 @@ proc mdac::rows::leaf {devs ports spec} {
     foreach n $ports {
         if {![dict exists $netch $n] && $n ni {vdd vss}} {error "port $n has no terminal"}
     }
+    # Sensitive nets first, nearest the rows
+    set byprio {}
+    foreach side {left right} {
+        set l {}
+        foreach n $inner {if {$n in [set $side]} {lappend l $n}}
+        foreach n [set $side] {if {$n ni $l} {lappend l $n}}
+        set $side $l
+    }
     set k 0
     foreach n $left {
         dict set trunks $n [list [expr {$xl - 1.2 - $k * $trpitch}]]
@@ -523,13 +533,22 @@ proc mdac::rows::leaf {devs ports spec} {
         set sup [expr {$n in {vdd vss}}]
         set hw [expr {$sup ? $supw / 2.0 : $trw / 2.0}]
         set y0 [expr {$sup ? $ybot : [::tcl::mathfunc::min {*}$ys] - 0.3}]
-        set y1 [expr {($n in $ports) ? $ytop : [::tcl::mathfunc::max {*}$ys] + 0.3}]
+        set y1 [expr {$sup ? $ytop : [::tcl::mathfunc::max {*}$ys] + 0.3}]
+        # A port's trunk runs on to the nearer edge, where its label sits
+        set top 1
+        if {$n in $ports && !$sup} {
+            if {($y0 + $y1) / 2.0 < ($ybot + $ytop) / 2.0} {set y0 $ybot; set top 0} else {set y1 $ytop}
+        }
         foreach tx $txs {
             mdac::rect m5 [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] $y1
         }
         if {$n in $ports} {
             set tx [lindex $txs 0]
-            mdac::pin $n m5 [expr {$tx - $hw}] [expr {$y1 - 0.6}] [expr {$tx + $hw}] $y1
+            if {$top} {
+                mdac::pin $n m5 [expr {$tx - $hw}] [expr {$y1 - 0.6}] [expr {$tx + $hw}] $y1
+            } else {
+                mdac::pin $n m5 [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] [expr {$y0 + 0.6}]
+            }
         }
     }
     return [list $xl $ybot $xr $ytop]
