@@ -41,7 +41,7 @@ build/layout/done: $(LAYOUT_TCL) layout/res_layers.py build/spice/ota.spice buil
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	LAYOUT_OUT=$(@D) LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl </dev/null
-	$${PYTHON_EXE:-python3} layout/res_layers.py $(@D)/ota.gds $(@D)/ota.gds
+	for c in ota mdac_core; do $${PYTHON_EXE:-python3} layout/res_layers.py $(@D)/$$c.gds $(@D)/$$c.gds; done
 	@touch $@
 
 # Drawn leaves are matched without their estimated wire loads

@@ -2,7 +2,8 @@
 #
 # Sizes and connections come from the schematic's netlist; this table holds only the
 # placement, in the tokens of the OTA's table (ota.tcl). The outp side (ap, bp) sits
-# left of the axis and the outn side (an, bn) right of it, mirrored.
+# left of the axis and the outn side (an, bn) right of it, mirrored. Every port leaves
+# at the bottom edge; the core places the CMFB upside down below its bus.
 
 namespace eval mdac::cmfb {
     variable spec {
@@ -18,6 +19,6 @@ proc mdac::cmfb {} {
     variable root
     mdac::start cmfb
     lassign [mdac::rows::read_netlist [file join $root build spice cmfb.spice]] devs ports
-    set bb [mdac::rows::leaf $devs $ports $mdac::cmfb::spec]
+    set bb [mdac::rows::leaf $devs $ports $mdac::cmfb::spec {outp outn ctrl} bottom]
     puts "LAYOUT cmfb rows drawn, extent [join $bb { }] um"
 }

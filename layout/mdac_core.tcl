@@ -64,18 +64,64 @@ source [file join $mdac::root layout rows.tcl]
 source [file join $mdac::root layout ota.tcl]
 source [file join $mdac::root layout cmfb.tcl]
 
-# Core: the leaves placed and joined, with room for the OTA and CMFB
+# Core: the OTA left of the switches, the array right of them, the CMFB upside down
+# below the OTA, and a bus between the OTA and the CMFB that joins the blocks
+namespace eval mdac::core {
+    # OTA origin, and the gap of vertical lines between the OTA and the switches
+    variable xo 68.0
+    variable yo 0.0
+    variable gpitch 0.9
+    # Bus: Metal4 tracks below the OTA, signal and supply pitch
+    variable bpitch 0.8
+    variable spitch 1.6
+    # TopMetal1 tracks above the switches for their top-edge pins
+    variable tpitch 3.4
+}
+
+# Pin of a placed leaf: its rectangle in the core (orient 0 or v about the origin)
+proc mdac::core::pin {cell name x y {orient 0}} {
+    foreach p $::mdac::pins($cell) {
+        lassign $p n layer x0 y0 x1 y1
+        if {$n ne $name} continue
+        if {$orient eq "v"} {
+            return [list $layer [expr {$x + $x0}] [expr {$y - $y1}] [expr {$x + $x1}] [expr {$y - $y0}]]
+        }
+        return [list $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+    }
+    error "no pin $name in $cell"
+}
+
+# Via stack between two metals (m1 .. m5) at (x, y), with pads on the metals between
+proc mdac::core::stack {from to x y} {
+    set vias {via1 via2 via3 via4}
+    for {set k $from} {$k < $to} {incr k} {
+        mdac::rect [lindex $vias [expr {$k - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$k > $from} {
+            mdac::rect m$k [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+        }
+    }
+}
+
 proc mdac::mdac_core {} {
     variable pins
+    namespace upvar ::mdac::core xo xo yo yo gpitch gpitch bpitch bpitch spitch spitch tpitch tpitch
     # Draw the leaves first, so that their ports are known
-    foreach leaf {cap_array mdac_switches} {
+    foreach leaf {cap_array mdac_switches ota cmfb} {
         if {![info exists pins($leaf)]} {mdac::$leaf}
     }
     mdac::start mdac_core
 
-    # Room for the OTA and the CMFB left of the switches, centred on the axis (y = 35.25):
-    # the summing nodes leave the switches there, and outp and outn enter at its corners.
-    set xsw 100.0
+    # OTA, and the gap lines right of it
+    mdac::place ota xota $xo $yo
+    set otabb {-66.95 -0.05 67.85 180.0}
+    set xg0 [expr {$xo + [lindex $otabb 2] + 1.2}]
+    set gnets {sump sumn outp outn vcm refn ph1 ph1b}
+    set k 0
+    foreach n $gnets {
+        set gx($n) [expr {$xg0 + $k * $gpitch}]
+        incr k
+    }
+    set xsw [expr {$xg0 + [llength $gnets] * $gpitch + 1.0}]
     set xcap [expr {$xsw + $::mdac::sw::xr - (-$::mdac::cap::hp - $::mdac::cap::tab)}]
     mdac::place mdac_switches xsw $xsw 0
     mdac::place cap_array xcap $xcap 0
@@ -83,12 +129,135 @@ proc mdac::mdac_core {} {
     # Join the grounds: the switches' shield stack to the array's Metal4 ring
     mdac::rect m4 [expr {$xsw + 76.85}] 4.25 [expr {$xcap - $::mdac::cap::hp - $::mdac::cap::tab + 1.0}] 4.75
 
-    # Label the core's ports over the switches' pins; the top plates and buses are inner nets
-    set inner {tap tan tbp tbn b1ap b1an b2ap b2an b1bp b1bn b2bp b2bn}
+    # Bus tracks, from the top down: signals, then the supplies
+    set bnets {sumn sump outp outn ctrl vcmref vcm refn ph1 ph1b pd}
+    set y [expr {$yo - 1.0}]
+    foreach n $bnets {
+        set ty($n) $y
+        set y [expr {$y - $bpitch}]
+    }
+    set y [expr {$y - 0.4}]
+    foreach n {vss vdd} {
+        set ty($n) $y
+        set y [expr {$y - $spitch}]
+    }
+    set ybus [expr {$y + $spitch / 2.0 - 1.0}]
+
+    # CMFB upside down below the bus, centred under the OTA
+    set yc [expr {$ybus - 0.6}]
+    mdac::place cmfb xcmfb $xo $yc v
+
+    # Vertical Metal5 lines into the bus: {net x from_y}
+    set drops {}
+    # OTA ports (inp and inn are the summing nodes), at its bottom edge
+    foreach {p n} {inp sumn inn sump outp outp outn outn ctrl ctrl vcmref vcmref ph1 ph1 ph1b ph1b pd pd} {
+        lassign [mdac::core::pin ota $p $xo $yo] l x0 y0 x1 y1
+        lappend drops [list $n [expr {($x0 + $x1) / 2.0}] $y0 0.4]
+    }
+    # OTA supplies: its left trunks
+    lassign [mdac::core::pin ota vdd $xo $yo] l x0 y0 x1 y1
+    lappend drops [list vdd [expr {($x0 + $x1) / 2.0}] [expr {$yo - 0.05}] 2.0]
+    lassign [mdac::core::pin ota vss $xo $yo] l x0 y0 x1 y1
+    lappend drops [list vss [expr {($x0 + $x1) / 2.0}] [expr {$yo - 0.05}] 2.0]
+    # CMFB ports, now at its top edge, and its left supply trunks
+    foreach {p n} {outp outp outn outn ctrl ctrl vcmref vcmref vocm vcm vlo refn ph1 ph1 ph1b ph1b pd pd} {
+        lassign [mdac::core::pin cmfb $p $xo $yc v] l x0 y0 x1 y1
+        lappend drops [list $n [expr {($x0 + $x1) / 2.0}] $y1 0.4]
+    }
+    foreach n {vdd vss} {
+        lassign [mdac::core::pin cmfb $n $xo $yc v] l x0 y0 x1 y1
+        lappend drops [list $n [expr {($x0 + $x1) / 2.0}] [expr {$yc + 0.05}] 2.0]
+    }
+    # Gap lines, from the switches down
+    foreach n $gnets {
+        lappend drops [list $n $gx($n) gap 0.4]
+    }
+
+    # Switch pins to the gap lines: summing nodes on Metal3, outputs on Metal4
+    set gtop [dict create]
+    foreach n {sump sumn} {
+        lassign [mdac::core::pin mdac_switches $n $xsw 0] l x0 y0 x1 y1
+        set yy [expr {($y0 + $y1) / 2.0}]
+        mdac::rect m3 [expr {$gx($n) - 0.2}] $y0 $x1 $y1
+        mdac::core::stack 3 5 $gx($n) $yy
+        dict set gtop $n [expr {$yy + 0.3}]
+    }
+    foreach n {outp outn} {
+        lassign [mdac::core::pin mdac_switches $n $xsw 0] l x0 y0 x1 y1
+        set yy [expr {($y0 + $y1) / 2.0}]
+        mdac::rect via4 [expr {$xsw + 0.15}] [expr {$yy - 0.1}] [expr {$xsw + 0.35}] [expr {$yy + 0.1}]
+        mdac::rect m4 [expr {$gx($n) - 0.2}] [expr {$yy - 0.15}] [expr {$xsw + 0.45}] [expr {$yy + 0.15}]
+        mdac::rect via4 [expr {$gx($n) - 0.1}] [expr {$yy - 0.1}] [expr {$gx($n) + 0.1}] [expr {$yy + 0.1}]
+        dict set gtop $n [expr {$yy + 0.3}]
+    }
+    # Top-edge pins: Metal4 up, TopMetal1 tracks over to the gap
+    set i 0
+    foreach n {vcm refn ph1 ph1b} {
+        lassign [mdac::core::pin mdac_switches $n $xsw 0] l x0 y0 x1 y1
+        set xp [expr {($x0 + $x1) / 2.0}]
+        set yt [expr {$y1 + 3.0 + $i * $tpitch}]
+        mdac::rect m4 $x0 $y0 $x1 [expr {$yt + 0.3}]
+        mdac::rect via4 [expr {$xp - 0.1}] [expr {$yt - 0.1}] [expr {$xp + 0.1}] [expr {$yt + 0.1}]
+        foreach x [list $xp $gx($n)] {
+            mdac::rect m5 [expr {$x - 0.35}] [expr {$yt - 0.35}] [expr {$x + 0.35}] [expr {$yt + 0.35}]
+            mdac::rect via5 [expr {$x - 0.31}] [expr {$yt - 0.31}] [expr {$x + 0.31}] [expr {$yt + 0.31}]
+        }
+        mdac::rect m6 [expr {$gx($n) - 0.82}] [expr {$yt - 0.82}] [expr {$xp + 0.82}] [expr {$yt + 0.82}]
+        dict set gtop $n [expr {$yt + 0.5}]
+        incr i
+    }
+
+    # Draw the drops and the bus tracks
+    set ext [dict create]
+    foreach d $drops {
+        lassign $d n x yf w
+        if {$yf eq "gap"} {set yf [dict get $gtop $n]}
+        set t $ty($n)
+        set hw [expr {$w / 2.0}]
+        set tw [expr {$n in {vdd vss} ? 0.5 : 0.15}]
+        mdac::rect m5 [expr {$x - $hw}] [expr {min($yf, $t - $tw)}] [expr {$x + $hw}] [expr {max($yf, $t + $tw)}]
+        set vw [expr {$n in {vdd vss} ? 0.7 : 0.1}]
+        set vh [expr {$n in {vdd vss} ? 0.4 : 0.1}]
+        mdac::rect via4 [expr {$x - $vw}] [expr {$t - $vh}] [expr {$x + $vw}] [expr {$t + $vh}]
+        if {[dict exists $ext $n]} {
+            lassign [dict get $ext $n] a b
+            dict set ext $n [list [expr {min($a, $x - $hw)}] [expr {max($b, $x + $hw)}]]
+        } else {
+            dict set ext $n [list [expr {$x - $hw}] [expr {$x + $hw}]]
+        }
+    }
+    dict for {n ab} $ext {
+        lassign $ab a b
+        set tw [expr {$n in {vdd vss} ? 0.5 : 0.15}]
+        mdac::rect m4 $a [expr {$ty($n) - $tw}] $b [expr {$ty($n) + $tw}]
+    }
+
+    # Supplies of the OTA's right side to the switches' rails: vss on Metal4, vdd on TopMetal1
+    set xv [expr {$xo + 63.85}]
+    set xd [expr {$xo + 66.85}]
+    mdac::rect via4 [expr {$xv - 0.7}] 4.35 [expr {$xv + 0.7}] 4.65
+    mdac::rect m4 [expr {$xv - 0.9}] 4.25 [expr {$xsw + 0.45}] 4.75
+    mdac::core::stack 1 4 [expr {$xsw + 0.25}] 4.5
+    set yv 77.55
+    mdac::rect via5 [expr {$xd - 0.31}] [expr {$yv - 0.31}] [expr {$xd + 0.31}] [expr {$yv + 0.31}]
+    mdac::rect m6 [expr {$xd - 0.9}] [expr {$yv - 0.82}] [expr {$xsw + 10.1}] [expr {$yv + 0.82}]
+    set xr [expr {$xsw + 9.3}]
+    mdac::rect m5 [expr {$xr - 0.35}] [expr {$yv - 0.35}] [expr {$xr + 0.35}] [expr {$yv + 0.35}]
+    mdac::rect via5 [expr {$xr - 0.31}] [expr {$yv - 0.31}] [expr {$xr + 0.31}] [expr {$yv + 0.31}]
+    mdac::core::stack 1 5 $xr $yv
+
+    # The core's ports: the switches' pins but the inner nets, and the OTA's and CMFB's own
+    set inner {tap tan tbp tbn b1ap b1an b2ap b2an b1bp b1bn b2bp b2bn sump sumn}
     foreach p $pins(mdac_switches) {
         lassign $p name layer x0 y0 x1 y1
         if {$name in $inner} continue
         mdac::pin $name $layer [expr {$x0 + $xsw}] $y0 [expr {$x1 + $xsw}] $y1
+    }
+    foreach {cell p} {ota ibias ota pd cmfb ph2 cmfb ph2b} {
+        set o [expr {$cell eq "cmfb" ? "v" : "0"}]
+        set y [expr {$cell eq "cmfb" ? $yc : $yo}]
+        lassign [mdac::core::pin $cell $p $xo $y $o] l x0 y0 x1 y1
+        mdac::pin $p $l $x0 $y0 $x1 $y1
     }
 }
 
@@ -110,6 +279,10 @@ proc mdac::finish {cell} {
     select top cell
     set bb [box values]
     puts "LAYOUT $cell bbox [join $bb { }] um"
+    variable pins
+    if {[info exists ::env(LAYOUT_PINS)] && [info exists pins($cell)]} {
+        foreach p $pins($cell) {puts "PIN $cell $p"}
+    }
     drc catchup
     set why [drc listall why]
     puts "LAYOUT $cell Magic DRC: [expr {[llength $why] / 2}] rule(s) broken"

@@ -3,7 +3,10 @@
 Magic writes the kit's rhigh without EXTBlock (111/0) and nSD (7/0), with its body on
 PolyRes (128/0) and only its heads on GatPoly (5/0). As in the kit's own resistor cell,
 nSD and EXTBlock are drawn here 0.18 um around the whole resistor, body and heads
-(Rhi.c, Rhi.e), in every rhigh cell.
+(Rhi.c, Rhi.e), in every rhigh cell. pSD is filled in there too, over the whole guard ring: Magic
+writes it over the body in one GDS and only over the guard ring in another GDS of the same
+run, which leaves the body without pSD (Magic then finds no resistor) and a notch of 0.2 um
+between the body's and the ring's pSD (EXTB.c, pSD.b).
 """
 
 import sys
@@ -17,6 +20,7 @@ poly = layout.layer(5, 0)
 polyres = layout.layer(128, 0)
 extblock = layout.layer(111, 0)
 nsd = layout.layer(7, 0)
+psd = layout.layer(14, 0)
 grow = int(round(0.18 / layout.dbu))
 n = 0
 for cell in layout.each_cell():
@@ -27,6 +31,7 @@ for cell in layout.each_cell():
     region = whole.sized(grow, grow, 2)
     cell.shapes(extblock).insert(region)
     cell.shapes(nsd).insert(region)
+    cell.shapes(psd).insert(db.Region(cell.shapes(psd)).bbox())
     n += 1
 layout.write(dst)
-print(f"{dst}: EXTBlock and nSD added to {n} rhigh cell(s)")
+print(f"{dst}: EXTBlock, nSD and pSD added to {n} rhigh cell(s)")

@@ -296,9 +296,9 @@ proc mdac::rows::draw_res {u x0 yc ch inst} {
 
 # Draw a whole leaf: spec is a list of rows {kind name tokens}, kind n, p, res or cap.
 # ports: the schematic's ports, each given a trunk with its label at the nearer of the top
-# and bottom edges. inner: nets whose trunks go nearest the rows, so that their tracks are
+# and bottom edges (edge near), or all at the top or bottom edge (edge top, bottom). inner: nets whose trunks go nearest the rows, so that their tracks are
 # shortest (the sensitive nodes), in that order.
-proc mdac::rows::leaf {devs ports spec {inner {}}} {
+proc mdac::rows::leaf {devs ports spec {inner {}} {edge near}} {
     variable risers; variable tpitch; variable cmargin; variable trpitch; variable trw; variable supw
     variable resmark {}
     array unset risers
@@ -537,7 +537,10 @@ proc mdac::rows::leaf {devs ports spec {inner {}}} {
         # A port's trunk runs on to the nearer edge, where its label sits
         set top 1
         if {$n in $ports && !$sup} {
-            if {($y0 + $y1) / 2.0 < ($ybot + $ytop) / 2.0} {set y0 $ybot; set top 0} else {set y1 $ytop}
+            set low [expr {($y0 + $y1) / 2.0 < ($ybot + $ytop) / 2.0}]
+            if {$edge eq "bottom"} {set low 1}
+            if {$edge eq "top"} {set low 0}
+            if {$low} {set y0 $ybot; set top 0} else {set y1 $ytop}
         }
         foreach tx $txs {
             mdac::rect m5 [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] $y1

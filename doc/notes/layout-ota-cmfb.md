@@ -1,0 +1,27 @@
+# OTA and CMFB layout: checks that failed on the way
+
+All runs are `make layout` and `signoff run layout/leaves.toml --only drc,lvs`.
+
+## Gate pads of narrow devices too near their stripes
+
+The first OTA broke M2.b 2433 times in Magic's DRC, at the 0.5 um switches. On a device narrower than about 1 um, the kit generator's Metal2 pad on the gate contact comes 0.105 um from the Metal2 of its source and drain stripes, and a second Via1 of the generator's pad broke V1.b. The rows now draw every MOS with `viagate 0` and raise each gate on their own Metal1 finger above the gate bar, with Via1 and Via2 0.3 um and more above the diffusion, which keeps every Metal2 gate pad 0.37 um from the stripes. The stripes of the 0.3 um device had Metal1 under the minimum area (M1.d); they are grown downwards.
+
+## Stale device cells
+
+After the gate change, a second run in the same build folder gave 25 broken rules, cells overlapping and "Cell identifier not changed". Magic names generated cells from a seeded random number, so a new parameter set can take the name of an old cell whose `.mag` is still on disk, and Magic loads that. `make layout` now clears `build/layout/*.mag` and `*.gds` before the run.
+
+## Input pair body
+
+LVS found the port vdd on two PMOS bodies too many and the net tail short of two. The input pair's bodies are tied to tail in the schematic, so the pair, its dummies and its taps now sit in their own n-well (tapped to tail, dummies with every terminal on tail), 1.2 um from the tail source's well on each side.
+
+## Latch-up distance
+
+KLayout's LU.a and LU.b found P+ in an n-well and N+ in the substrate more than 20 um from a tap in the middle of the fold rows and the PMOS rows, which had taps only at their ends. Every row now has a tap between its groups, placed symmetrically, so the common centroids stay.
+
+## rhigh without EXTBlock and nSD
+
+LVS found no rhigh in the layout and the resistor's two ends shorted through its poly: Magic writes the kit's rhigh without EXTBlock (111/0) and nSD (7/0), and draws its body on PolyRes (128/0) with only its heads on GatPoly (5/0). `layout/res_layers.py` adds both layers to Magic's GDS of the OTA, which is the OTA's layout in `layout/leaves.toml`. Drawn over the sized GatPoly alone, they covered only the heads, which Magic then read as two short resistors and KLayout as rhigh pieces under 0.5 um (Rhi.a, Rhi.f); drawn over the body alone, Rhi.c found the heads without nSD. Drawn as in the kit's own resistor cell, 0.18 um around the whole poly, Magic extracts one rhigh of 0.5 x 50 um and the deck passes.
+
+## Wiring of the first cut
+
+The extracted OTA (`signoff extract layout/leaves.toml ota`, capacitance only) carries 1451 fF of wiring in all: 138 and 142 fF on the folding nodes fp and fn, 100 and 97 fF on the first-stage outputs xp and xn, 59 fF on each output and 31 and 35 fF on the inputs, against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs). Most of fp's is to vss (40 fF), fn (29 fF, its tracks run beside fp's in four channels) and vbn (23 fF, the fold sinks' gate straps). Every unit has full-width Metal3 straps for its drain, source and gate over its own stripes, and every net that leaves its row runs to a trunk at the block's edge. Before the OTA replaces its schematic in the benches, the loop and settling benches need this extraction, and the routing should shorten the fold and first-stage nodes (trunks between the rows, straps only over their own stripes, a grounded track between fp and fn).
