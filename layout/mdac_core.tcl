@@ -109,13 +109,16 @@ proc mdac::mdac_core {} {
     foreach leaf {cap_array mdac_switches ota cmfb} {
         if {![info exists pins($leaf)]} {mdac::$leaf}
     }
+    load ota
+    select top cell
+    set otabb [box values]
     mdac::start mdac_core
 
     # OTA, and the gap lines right of it
     mdac::place ota xota $xo $yo
-    set otabb {-66.95 -0.05 67.85 180.0}
     set xg0 [expr {$xo + [lindex $otabb 2] + 1.2}]
-    set gnets {sump sumn outp outn vcm refn ph1 ph1b}
+    # Each summing node between a quiet reference line and the other lines
+    set gnets {sumn vcm sump refn outp ph1 outn ph1b}
     set k 0
     foreach n $gnets {
         set gx($n) [expr {$xg0 + $k * $gpitch}]
@@ -129,11 +132,13 @@ proc mdac::mdac_core {} {
     # Join the grounds: the switches' shield stack to the array's Metal4 ring
     mdac::rect m4 [expr {$xsw + 76.85}] 4.25 [expr {$xcap - $::mdac::cap::hp - $::mdac::cap::tab + 1.0}] 4.75
 
-    # Bus tracks, from the top down: signals, then the supplies
-    set bnets {sumn sump outp outn ctrl vcmref vcm refn ph1 ph1b pd}
+    # Bus tracks, from the top down: signals, then the supplies. Grounded tracks (shields,
+    # on the vss net) lie on both sides of each summing node.
+    set bnets {shield sumn shield sump shield outp outn ctrl vcmref vcm refn ph1 ph1b pd}
     set y [expr {$yo - 1.0}]
+    set shields {}
     foreach n $bnets {
-        set ty($n) $y
+        if {$n eq "shield"} {lappend shields $y} else {set ty($n) $y}
         set y [expr {$y - $bpitch}]
     }
     set y [expr {$y - 0.4}]
@@ -219,6 +224,14 @@ proc mdac::mdac_core {} {
         set vw [expr {$n in {vdd vss} ? 0.7 : 0.1}]
         set vh [expr {$n in {vdd vss} ? 0.4 : 0.1}]
         mdac::rect via4 [expr {$x - $vw}] [expr {$t - $vh}] [expr {$x + $vw}] [expr {$t + $vh}]
+        # The ground drops also tie every shield that they cross
+        if {$n eq "vss"} {
+            foreach sy $shields {
+                if {$sy < $yf} {
+                    mdac::rect via4 [expr {$x - $vw}] [expr {$sy - 0.1}] [expr {$x + $vw}] [expr {$sy + 0.1}]
+                }
+            }
+        }
         if {[dict exists $ext $n]} {
             lassign [dict get $ext $n] a b
             dict set ext $n [list [expr {min($a, $x - $hw)}] [expr {max($b, $x + $hw)}]]
@@ -226,15 +239,22 @@ proc mdac::mdac_core {} {
             dict set ext $n [list [expr {$x - $hw}] [expr {$x + $hw}]]
         }
     }
+    set xa 1e9
+    set xb -1e9
     dict for {n ab} $ext {
         lassign $ab a b
         set tw [expr {$n in {vdd vss} ? 0.5 : 0.15}]
         mdac::rect m4 $a [expr {$ty($n) - $tw}] $b [expr {$ty($n) + $tw}]
+        set xa [expr {min($xa, $a)}]
+        set xb [expr {max($xb, $b)}]
+    }
+    foreach sy $shields {
+        mdac::rect m4 $xa [expr {$sy - 0.15}] $xb [expr {$sy + 0.15}]
     }
 
     # Supplies of the OTA's right side to the switches' rails: vss on Metal4, vdd on TopMetal1
-    set xv [expr {$xo + 63.85}]
-    set xd [expr {$xo + 66.85}]
+    set xv [expr {$xo + [lindex [dict get $::mdac::trunks(ota) vss] 1]}]
+    set xd [expr {$xo + [lindex [dict get $::mdac::trunks(ota) vdd] 1]}]
     mdac::rect via4 [expr {$xv - 0.7}] 4.35 [expr {$xv + 0.7}] 4.65
     mdac::rect m4 [expr {$xv - 0.9}] 4.25 [expr {$xsw + 0.45}] 4.75
     mdac::core::stack 1 4 [expr {$xsw + 0.25}] 4.5

@@ -7,7 +7,8 @@
 #   tap           a substrate (n rows) or n-well (p rows) tap strip
 #   cap:NAME, res:NAME
 # The p half sits left of the axis (x = 0) and the n half right of it, mirrored.
-# Every port leaves at the bottom edge, towards the core's bus.
+# Every port leaves at the bottom edge, towards the core's bus; the inputs leave at the
+# right, next to the switches' summing nodes.
 
 namespace eval mdac::ota {
     variable spec {
@@ -40,6 +41,6 @@ proc mdac::ota {} {
     variable root
     mdac::start ota
     lassign [mdac::rows::read_netlist [file join $root build spice ota.spice]] devs ports
-    set bb [mdac::rows::leaf $devs $ports $mdac::ota::spec $mdac::ota::inner bottom]
+    set bb [mdac::rows::leaf $devs $ports $mdac::ota::spec $mdac::ota::inner bottom {inp inn}]
     puts "LAYOUT ota rows drawn, extent [join $bb { }] um"
 }

@@ -297,8 +297,9 @@ proc mdac::rows::draw_res {u x0 yc ch inst} {
 # Draw a whole leaf: spec is a list of rows {kind name tokens}, kind n, p, res or cap.
 # ports: the schematic's ports, each given a trunk with its label at the nearer of the top
 # and bottom edges (edge near), or all at the top or bottom edge (edge top, bottom). inner: nets whose trunks go nearest the rows, so that their tracks are
-# shortest (the sensitive nodes), in that order.
-proc mdac::rows::leaf {devs ports spec {inner {}} {edge near}} {
+# shortest (the sensitive nodes), in that order. right: nets whose trunks go to the right
+# edge whatever their pins' mean position.
+proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}}} {
     variable risers; variable tpitch; variable cmargin; variable trpitch; variable trw; variable supw
     variable resmark {}
     array unset risers
@@ -437,6 +438,7 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near}} {
     }
 
     # Trunks: nets in more than one channel, and every port; supplies on both sides
+    set rightside $right
     set left {}
     set right {}
     set trunks [dict create]
@@ -451,7 +453,7 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near}} {
                 if {[lindex $r 0] eq $n} {set sx [expr {$sx + [lindex $r 1]}]; incr cnt}
             }
         }
-        if {$cnt > 0 && $sx / $cnt > 0.0} {lappend right $n} else {lappend left $n}
+        if {$n in $rightside || ($cnt > 0 && $sx / $cnt > 0.0)} {lappend right $n} else {lappend left $n}
     }
     foreach n $ports {
         if {![dict exists $netch $n] && $n ni {vdd vss}} {error "port $n has no terminal"}
@@ -554,5 +556,7 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near}} {
             }
         }
     }
+    # Record the trunks and the extent for the level above
+    set ::mdac::trunks($::mdac::cur) $trunks
     return [list $xl $ybot $xr $ytop]
 }
