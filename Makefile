@@ -51,7 +51,7 @@ build/layout/lvs/%.spice: build/spice/%.spice
 
 # Pictures of the drawn leaves, committed under doc/
 layout-png: layout
-	for c in $(LAYOUT_LEAVES); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
+	for c in $(LAYOUT_CELLS); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
 
 # Main jobs
 typ: all

@@ -13,12 +13,15 @@ namespace eval mdac::cmfb {
                 dev:S2DP dev:S1DP dev:S1CP dev:S2CP dev:MTNP tap}}
         {cap CAPS {cap:CSP cap:CRP cap:CATT cap:CRN cap:CSN}}
     }
+    # Sensed outputs and the control line kept apart: the quiet references vocm and vlo take
+    # the trunks between outn and ctrl, and no two of them share neighbouring tracks
+    variable inner {outp outn vocm vlo ctrl}
 }
 
 proc mdac::cmfb {} {
     variable root
     mdac::start cmfb
     lassign [mdac::rows::read_netlist [file join $root build spice cmfb.spice]] devs ports
-    set bb [mdac::rows::leaf $devs $ports $mdac::cmfb::spec {outp outn ctrl} bottom]
+    set bb [mdac::rows::leaf $devs $ports $mdac::cmfb::spec $mdac::cmfb::inner bottom]
     puts "LAYOUT cmfb rows drawn, extent [join $bb { }] um"
 }

@@ -117,8 +117,8 @@ proc mdac::mdac_core {} {
     # OTA, and the gap lines right of it
     mdac::place ota xota $xo $yo
     set xg0 [expr {$xo + [lindex $otabb 2] + 1.2}]
-    # Each summing node between a quiet reference line and the other lines
-    set gnets {sumn vcm sump refn outp ph1 outn ph1b}
+    # Each summing node between quiet reference lines, each output between grounded lines
+    set gnets {sumn vcm sump refn outp g1 outn g2 ph1 ph1b}
     set k 0
     foreach n $gnets {
         set gx($n) [expr {$xg0 + $k * $gpitch}]
@@ -134,7 +134,7 @@ proc mdac::mdac_core {} {
 
     # Bus tracks, from the top down: signals, then the supplies. Grounded tracks (shields,
     # on the vss net) lie on both sides of each summing node.
-    set bnets {shield sumn shield sump shield outp outn ctrl vcmref vcm refn ph1 ph1b pd}
+    set bnets {shield sumn shield sump shield outp shield outn shield ctrl vcmref vcm refn ph1 ph1b pd}
     set y [expr {$yo - 1.0}]
     set shields {}
     foreach n $bnets {
@@ -175,7 +175,11 @@ proc mdac::mdac_core {} {
     }
     # Gap lines, from the switches down
     foreach n $gnets {
-        lappend drops [list $n $gx($n) gap 0.4]
+        if {[string match g? $n]} {
+            lappend drops [list vss $gx($n) 79.0 0.4]
+        } else {
+            lappend drops [list $n $gx($n) gap 0.4]
+        }
     }
 
     # Switch pins to the gap lines: summing nodes on Metal3, outputs on Metal4
@@ -221,7 +225,7 @@ proc mdac::mdac_core {} {
         set hw [expr {$w / 2.0}]
         set tw [expr {$n in {vdd vss} ? 0.5 : 0.15}]
         mdac::rect m5 [expr {$x - $hw}] [expr {min($yf, $t - $tw)}] [expr {$x + $hw}] [expr {max($yf, $t + $tw)}]
-        set vw [expr {$n in {vdd vss} ? 0.7 : 0.1}]
+        set vw [expr {$n in {vdd vss} ? min(0.7, $hw - 0.1) : 0.1}]
         set vh [expr {$n in {vdd vss} ? 0.4 : 0.1}]
         mdac::rect via4 [expr {$x - $vw}] [expr {$t - $vh}] [expr {$x + $vw}] [expr {$t + $vh}]
         # The ground drops also tie every shield that they cross

@@ -425,9 +425,22 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}}} {
         set nets {}
         foreach r $risers($ch) {lappend nets [lindex $r 0]}
         set nets [lsort -unique $nets]
+        # Sensitive nets (inner) apart from each other, with other nets between them
+        set sens {}
+        foreach n $inner {if {$n in $nets} {lappend sens $n}}
+        set rest {}
+        foreach n $nets {if {$n ni $sens && $n ni {vss vdd}} {lappend rest $n}}
+        set mid {}
+        foreach n $sens {
+            lappend mid $n
+            if {[llength $rest] > 0 && $n ne [lindex $sens end]} {
+                lappend mid [lindex $rest 0]
+                set rest [lrange $rest 1 end]
+            }
+        }
         set order {}
         if {"vss" in $nets} {lappend order vss}
-        foreach n $nets {if {$n ni {vss vdd}} {lappend order $n}}
+        lappend order {*}$mid {*}$rest
         if {"vdd" in $nets} {lappend order vdd}
         set i 0
         foreach n $order {

@@ -1,29 +1,32 @@
 # MDAC core layout
 
-The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's device generators (`sg13g2::cap_cmim`, `sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`) and draw the wires between them. The capacitor array and the switches are drawn; the OTA and the CMFB are not drawn yet, so the core is a frame with their room left free.
+The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's device generators (`sg13g2::cap_cmim`, `sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::rhigh`) and draw the wires between them. The capacitor array, the switches, the OTA and the CMFB are drawn, and the core places and joins all four.
 
 | file | contents |
 |---|---|
-| `mdac_core.tcl` | drawing helpers, the core frame (`mdac::mdac_core`), and the run that writes every cell |
+| `mdac_core.tcl` | drawing helpers, the core (`mdac::mdac_core`), and the run that writes every cell |
 | `cap_array.tcl` | the capacitor array leaf (`mdac::cap_array`) |
 | `mdac_switches.tcl` | the switch leaf (`mdac::mdac_switches`) |
-| `leaves.toml` | scratch sign-off configuration (kind analog) for the drawn leaves and the frame |
-| `mdac_core_frame.spice` | the frame's netlist: both leaves connected as in the MDAC core, without the OTA and CMFB |
+| `rows.tcl` | row placer and channel router of the OTA and the CMFB, reading sizes and connections from their netlists |
+| `ota.tcl` | the OTA leaf (`mdac::ota`): its placement table |
+| `cmfb.tcl` | the CMFB leaf (`mdac::cmfb`): its placement table |
+| `res_layers.py` | adds the layers that Magic leaves out of the rhigh resistors to the GDS of the OTA and the core |
+| `leaves.toml` | scratch sign-off configuration (kind analog) for the drawn leaves and the core |
 | `cap_ratio.sp` | bench: C1 and C2 of every bank and side of the extracted array |
 | `render.py` | renders a GDS to the pictures in `doc/` |
 
 ## Building and checking
 
-`make layout` writes every `.mag` and `.gds` to `build/layout/` in one Magic run of about 3 s, and the leaves' netlists without their estimated wire loads to `build/layout/lvs/`. The run prints Magic's own DRC count for each cell. `make layout-png` renders `doc/layout_cap_array.png` and `doc/layout_mdac_switches.png`.
+`make layout` writes every `.mag` and `.gds` to `build/layout/` in one Magic run, and the leaves' netlists without their estimated wire loads to `build/layout/lvs/`; it needs the OTA's and the CMFB's netlists (`make netlist`), from which those two leaves take their devices' sizes. It clears the old cells first (Magic names generated cells from a seeded random number, so a stale `.mag` can take a new cell's name), and adds the rhigh layers to `ota.gds` and `mdac_core.gds`, which are the layouts that `leaves.toml` checks for those two cells. The run prints Magic's own DRC count for each cell. `make layout-png` renders `doc/layout_CELL.png` of every cell.
 
 | command | what it does | wall time |
 |---|---|---|
-| `make layout` | draws the leaves and the frame | 3 s |
-| `signoff run layout/leaves.toml --only drc,lvs` | the kit's KLayout deck (main and extra rules) and Magic/netgen LVS on each cell | 25 s |
-| `signoff run layout/leaves.toml` | also pex, and the cap_ratio row at the four corners | 30 s |
-| `signoff extract layout/leaves.toml CELL` | writes `build/extracted/CELL.spice` | 2 to 6 s |
+| `make layout` | draws the leaves and the core | 10 s |
+| `signoff run layout/leaves.toml --only drc,lvs` | the kit's KLayout deck (main and extra rules) and Magic/netgen LVS on each cell | 45 s |
+| `signoff run layout/leaves.toml` | also pex, and the cap_ratio row at the four corners | 40 s |
+| `signoff extract layout/leaves.toml CELL` | writes `build/extracted/CELL.spice` | 3 to 8 s |
 
-The configuration is kept here, not in `signoff/`, because CI runs every configuration in `signoff/`. It matches each leaf against its xschem netlist with the kit's wire-load capacitors (`cparasitic`) taken out, because a drawn cell has its real wiring and LVS refuses ideal elements.
+The configuration is kept here, not in `signoff/`, because CI runs every configuration in `signoff/`. It matches each leaf against its xschem netlist with the kit's wire-load capacitors (`cparasitic`) taken out, because a drawn cell has its real wiring and LVS refuses ideal elements, and the core against the core's netlist (`spice/mdac_core.spice`).
 
 ## Capacitor array
 
@@ -48,31 +51,47 @@ Right of it, the bottom-plate matrix has one transmission gate per bottom plate 
 | vdd | top rail | Metal1 |
 | vss | bottom rail | Metal1 |
 
-## Core frame
+## OTA and CMFB
 
-`mdac::mdac_core` places the switches at x = 100 um and the array against their right edge, and joins their grounds. The 100 um left of the switches are left for the OTA and the CMFB, centred on the axis, where the summing nodes leave and the outputs enter at the corners. The frame's ports are labelled over the switches' pins.
+Both leaves are stacks of rows drawn by `rows.tcl` from a placement table at the top of `ota.tcl` and `cmfb.tcl`. The table names only where each device goes; every device's W, L, fingers and nets are read from the xschem netlist (`build/spice/ota.spice`, `build/spice/cmfb.spice`), so a size change in the schematic is a re-run of `make netlist layout`. A unit is one generator cell of some of a device's fingers (W / ng each); the run stops if a device's fingers do not add up to its ng. A changed finger count must still divide into the units that the table gives (for the fold sinks, four units of ng / 4).
+
+Each unit has Metal3 straps over it: its gate above (raised from the generator's gate bar on each finger), its drains and sources below, on Metal2 taken down from the stripes. A Metal4 riser from each strap reaches the routing channel above the row, where every net of the row has one Metal3 track. A net that reaches more than one channel, and every port, has a Metal5 trunk at the left or right edge; the supplies have 2 um trunks on both edges. Risers, tracks and trunks of different nets never share a place, so the wiring is correct by construction. The sensitive nets (the inputs, the folding nodes, the first-stage outputs, the outputs and the Miller nodes of the OTA; the outputs and the control line of the CMFB) get the trunks nearest the rows and never lie on neighbouring tracks of a channel. Capacitor rows have their channel below them, reached by Metal5 tabs from the bottom plate and, through TopVia1, from a TopMetal1 tab on the top plate. Every port leaves at the bottom edge.
+
+OTA rows, from the bottom: the n-side switches, nulling devices and bias (MISCN); the output NMOS at both ends around the cascodes MCAP and MCAN as ABBA BAAB (CASN); the fold sinks MLP and MLN in two rows, ABBA and BAAB, a two-dimensional common centroid (FOLDA, FOLDB); the input pair, ABBA in its own n-well tied to tail with its own dummies and taps, between the two halves of the tail source (INPUT); the current sources MC4P and MC4N as ABBA with MC3P and MC3N at the ends (SRCP); the output PMOS at both ends around the p cascodes MKP and MKN as ABBA (OUTP); the Miller capacitors CCP and CCN with CABP and CABN (MILLER) beside the output rows; the p-side switches and bias (MISCP); the two rhigh resistors; CBC and CREF. The p half is left of the axis and the n half its mirror image. Matched groups have dummies of two fingers at their ends, every terminal on the rail (on tail in the input pair's well). Each row has substrate or n-well taps at its ends and between its groups, so that no diffusion is 20 um from a tap (LU.a, LU.b).
+
+CMFB rows: the NMOS switches, the PMOS switches, and the capacitors CSP, CRP, CATT, CRN and CSN, the outp side left and the outn side right.
+
+Magic writes the rhigh without EXTBlock and nSD, and in one of two GDS files of the same run with pSD only over its guard ring; `res_layers.py` draws all three 0.18 um around the resistor's poly, as in the kit's own cell (`doc/notes/layout-ota-cmfb.md`).
+
+## Core
+
+`mdac::mdac_core` places the OTA with its bottom edge at y = 0, a gap of ten vertical Metal5 lines right of it, the switches right of the gap and the array against their right edge as before, and the CMFB upside down below the OTA. A bus of Metal4 tracks between the OTA and the CMFB joins the blocks: the OTA's and the CMFB's ports come down or up to it on Metal5, and the gap lines bring the switches' summing nodes (Metal3 from the left edge), outputs (Metal4 from the corners), and vcm, refn, ph1 and ph1b (Metal4 up from the top edge, then TopMetal1 over to the gap). Grounded tracks lie on both sides of each summing node and output in the bus, and grounded lines beside each output in the gap; each summing node has a quiet reference line (vcm, refn) beside it there. The OTA's right supply trunks reach the switches' vss rail on Metal4 and their vdd rail on TopMetal1. The core's ports are the switches' pins but the inner nets, and ibias, pd, ph2 and ph2b on the OTA and CMFB pins.
 
 ## Results
 
-All figures are from the extracted layout (Magic, capacitance only), from `signoff run layout/leaves.toml` on this commit.
+All figures are from the extracted layout (Magic, capacitance only), from `signoff run layout/leaves.toml` (SIGNOFF PASS) and `signoff extract layout/leaves.toml CELL` on this commit.
 
 | cell | DRC (KLayout, main and extra rules) | LVS | area, um2 | wiring, fF |
 |---|---|---|---|---|
 | cap_array | no violation | 32 devices and 13 ports match | 10004 | 224.0 |
 | mdac_switches | no violation | 118 devices and 47 ports match | 5944 | 1036.6 |
-| mdac_core frame | no violation | 150 devices and 35 ports match | 16842 | 1260.6 |
+| ota | no violation | 66 devices and 12 ports match | 24271 | 1463.0 |
+| cmfb | no violation | 29 devices and 13 ports match | 4231 | 290.8 |
+| mdac_core | no violation | 245 devices and 37 ports match | 85214 | 3222.2 |
 
-Wiring capacitance of each summing node in the frame (top plate and summing line merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`):
+Wiring capacitance of each summing node in the core (top plate, summing line, bus and gap lines and the OTA's input merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`):
 
 | bank, side | total, fF | to its own bottom plates, fF | to vss, vdd and vcms, fF | to other nets, fF |
 |---|---|---|---|---|
-| A, p | 38.57 | 8.44 (b1ap 4.21, b2ap 4.23) | 24.13 | 6.00 |
-| A, n | 38.56 | 8.44 (b1an 4.21, b2an 4.23) | 24.12 | 6.01 |
-| B, p | 38.51 | 8.43 (b1bp 4.21, b2bp 4.22) | 21.70 | 8.38 |
-| B, n | 38.50 | 8.43 (b1bn 4.21, b2bn 4.22) | 21.70 | 8.38 |
+| A, p | 83.99 | 8.44 (b1ap 4.21, b2ap 4.23) | 32.57 | 42.97 |
+| A, n | 75.63 | 8.44 (b1an 4.21, b2an 4.23) | 36.28 | 30.92 |
+| B, p | 83.92 | 8.43 (b1bp 4.21, b2bp 4.22) | 30.14 | 45.35 |
+| B, n | 75.58 | 8.43 (b1bn 4.21, b2bn 4.22) | 33.86 | 33.29 |
 
-The other nets are mostly the other bank's top plate (4.4 fF, held at vcms while this bank amplifies) and, for bank B, the opposite side's bank B top plate (1.96 fF). The drive lines reach each summing node with under 0.9 fF in all, nearly all of it from the gates of its own summing, top and reset switches. The schematic estimates 18 fF per side (8 fF on the top plate and 10 fF on the summing line), and the OTA loop bench 40 fF with the switches' junctions.
+The other nets are mostly the OTA's tail (9.07 fF on the p side, 5.88 fF on the n side, through the input pair's gate straps), the other summing node (8.29 fF, mostly inside the OTA, where the two input tracks share channels), the other bank's top plate (4.4 fF), the fold node and ibias (about 4 fF each) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap). The p side carries 8.4 fF more than the n side: its input track inside the OTA has the tail and fp as neighbours, where the n side's has ibias and vss. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
+
+The outputs carry 167.0 fF (outp) and 135.5 fF (outn) of wiring in the core, 63.5 and 62.4 fF of it inside the OTA; outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 145.8 fF (fp) and 134.0 fF (fn), the first-stage outputs 87.6 fF (xp) and 94.8 fF (xn), the inputs 25.5 fF (inp) and 30.4 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs). In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 
-Not done yet: the OTA and the CMFB, the core's extraction and re-simulation, antenna and density checks (density is meant for a finished tile).
+Not done yet: the re-simulation of the OTA, CMFB and core benches on the extracted netlists (the models configuration still simulates the schematics); a compact core (the OTA is 135 x 180 um and the core 85214 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around the matched groups (each row has taps at its ends and between groups instead); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
