@@ -25,3 +25,17 @@ LVS found no rhigh in the layout and the resistor's two ends shorted through its
 ## Wiring of the first cut
 
 The extracted OTA (`signoff extract layout/leaves.toml ota`, capacitance only) carries 1451 fF of wiring in all: 138 and 142 fF on the folding nodes fp and fn, 100 and 97 fF on the first-stage outputs xp and xn, 59 fF on each output and 31 and 35 fF on the inputs, against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs). Most of fp's is to vss (40 fF), fn (29 fF, its tracks run beside fp's in four channels) and vbn (23 fF, the fold sinks' gate straps). Every unit has full-width Metal3 straps for its drain, source and gate over its own stripes, and every net that leaves its row runs to a trunk at the block's edge. Before the OTA replaces its schematic in the benches, the loop and settling benches need this extraction, and the routing should shorten the fold and first-stage nodes (trunks between the rows, straps only over their own stripes, a grounded track between fp and fn).
+
+## The core: rhigh drawn twice by Magic, ground and supply shorted
+
+With the OTA and the CMFB placed in the core, LVS found no rhigh in the core although the OTA alone matched, and KLayout found EXTBlock 0.2 um from pSD (EXTB.c). In the same Magic run, `ota.gds` holds the resistor with pSD over its body and its guard ring, but `mdac_core.gds` holds the same cell with pSD only over the ring. `res_layers.py` now fills pSD over the whole ring in every rhigh cell of both files, and adds EXTBlock and nSD as before; DRC and LVS of the core then pass.
+
+Once the OTA's inputs moved to its right edge, the OTA grew by 1.8 um and the core's vss and vdd links still sat at the old x of the OTA's supply trunks: LVS reported vdd and vss shorted and M5.b broke. The core now reads the OTA's extent from the drawn cell and its trunks from the row placer.
+
+## Summing nodes beside the outputs
+
+The first bus ran the summing nodes on neighbouring tracks, next to outp, over 120 um from the OTA's left edge: 12.9 fF from sump to outp and 3.6 fF from sumn to outp, with 74.5 and 62.9 fF on the summing lines (`signoff extract layout/leaves.toml mdac_core`). The OTA's inputs now leave at its right edge, next to the gap; grounded tracks lie on both sides of each summing node and output in the bus; each summing node has a quiet reference line beside it in the gap. Both couplings to the outputs fell under 2 fF. The CMFB's control line ran beside outn (13.3 fF in the core, 26% of a 50 fF sense capacitor, none to outp); with vocm and vlo between the two, it is 1.16 fF to outn and 0.70 fF to outp.
+
+## A size change is a re-run
+
+With MZP and MZN at 3 / 0.18 um, CCP and CCN at 25 x 25 um and MLP and MLN at 180 um (written into the netlist by hand), `make layout` and `signoff run layout/leaves.toml --only drc,lvs` passed unchanged, and the OTA grew to 24598 um2. A finger count that does not divide into the table's units stops the run with the device's name.
