@@ -537,8 +537,31 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}}} {
         }
     }
 
+    # Substrate guard ring around the rows, between them and the trunks, tied to every
+    # ground track that crosses it
+    set gl0 [expr {$xl - 0.75}]
+    set gr1 [expr {$xr + 0.75}]
+    set gb0 [expr {min($ybot, 0.0) - 0.9}]
+    set gt1 [expr {$ytop + 0.6}]
+    foreach {a b c d} [list $gl0 $gb0 [expr {$gl0 + 0.3}] $gt1 [expr {$gr1 - 0.3}] $gb0 $gr1 $gt1 \
+                           $gl0 $gb0 $gr1 [expr {$gb0 + 0.3}] $gl0 [expr {$gt1 - 0.3}] $gr1 $gt1] {
+        box values ${a}um ${b}um ${c}um ${d}um
+        sg13g2::subconn_draw
+    }
+    foreach c $chans {
+        set ch [lindex $c 0]
+        if {![dict exists $trackof $ch,vss]} continue
+        set ty [dict get $trackof $ch,vss]
+        foreach x [list [expr {$gl0 + 0.15}] [expr {$gr1 - 0.15}]] {
+            mdac::rect via1 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+            mdac::rect m2 [expr {$x - 0.15}] [expr {$ty - 0.3}] [expr {$x + 0.15}] [expr {$ty + 0.3}]
+            mdac::rows::via2 $x $ty
+        }
+    }
+    set ytop [expr {$gt1 + 0.3}]
+    set ybot [expr {$gb0 - 0.3}]
+
     # Trunks from their lowest track to the top edge (ports) or their highest track
-    set ybot [expr {min($ybot, 0.0)}]
     dict for {n txs} $trunks {
         set ys {}
         foreach c $chans {
