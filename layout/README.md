@@ -94,4 +94,6 @@ The outputs carry 167.2 fF (outp) and 135.7 fF (outn) of wiring in the core, 63.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 
-Not done yet: the re-simulation of the OTA, CMFB and core benches on the extracted netlists (the models configuration still simulates the schematics); a compact core (the OTA is 135 x 182 um and the core 85824 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
+The ota_loop bench, run once per corner on the extracted OTA outside the models configuration, gives phase margins 0.5 to 7 degrees below the schematic's: 65.8 / 68.8 degrees at typ, 73.6 / 71.1 at slow, 37.3 / 89.9 at slow_cold and 60.8 / 61.5 at fast (fast / low-power speed; `doc/notes/layout-ota-cmfb.md`).
+
+Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics); a compact core (the OTA is 135 x 182 um and the core 85824 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).

@@ -39,3 +39,7 @@ The first bus ran the summing nodes on neighbouring tracks, next to outp, over 1
 ## A size change is a re-run
 
 With MZP and MZN at 3 / 0.18 um, CCP and CCN at 25 x 25 um and MLP and MLN at 180 um (written into the netlist by hand), `make layout` and `signoff run layout/leaves.toml --only drc,lvs` passed unchanged, and the OTA grew to 24598 um2. A finger count that does not divide into the table's units stops the run with the device's name.
+
+## Loop of the extracted OTA
+
+The ota_loop bench was run once per corner with the OTA simulated from its extraction (`signoff sim` of a scratch copy of the models configuration, kept in `build/`, that gives the OTA its layout `build/layout/ota.gds` and its schematic without wire loads; the CMFB and bias_gen from their schematics). Phase margin, fast / low-power speed, in degrees, extracted against the schematic's: typ 65.8 / 68.8 (70.5 / 74.5), slow 73.6 / 71.1 (79.3 / 76.3), slow_cold 37.3 / 89.9 (37.8 / 96.8), fast 60.8 / 61.5 (65.2 / 66.7). The drawn wiring costs 0.5 to 7 degrees; fast keeps 0.8 degree above the 60 degree bound, and slow_cold at fast speed still misses as with the schematic. The unity-gain frequency of the extracted OTA at typ and fast speed is 74.1 MHz. Each run took about 8 CPU-minutes (two speeds, 4.7 minutes of wall time), against about 1 CPU-minute on the schematic: the extraction carries about 1500 capacitors. The other OTA, CMFB and core benches have not been run on the extraction.
