@@ -12,35 +12,46 @@
 
 namespace eval mdac::ota {
     variable spec {
-        {n MISCN {tap dev:MS10 dev:MZP dev:MS8 dev:MRFPN dev:MRL dev:MRLC dev:MRK dev:MNK dev:MRC tap
-                  dev:MC1 dev:MNBC dev:MR1 dev:MR2 dev:MI2 dev:MS5 dev:MS14 dev:MS6 dev:MS7
-                  dev:MRFNN dev:MS9 dev:MZN dev:MS11 tap}}
+        {n MISCN {tap dev:MS10 dev:MS8 dev:MRFPN dev:MRL dev:MRLC dev:MRK dev:MNK dev:MRC tap
+                  dev:MC1 dev:MNBC dev:MI2 dev:MS5 dev:MS14 dev:MS6
+                  dev:MRFNN dev:MS9 dev:MS11 tap}}
         {n CASN {tap dev:MN2P:all tap dummy:MCAP:2 dev:MCAP:4 dev:MCAN:4 dev:MCAN:4 dev:MCAP:4 tap
                  dev:MCAN:4 dev:MCAP:4 dev:MCAP:4 dev:MCAN:4 dummy:MCAP:2 tap dev:MN2N:all tap}}
-        {n FOLDA {tap dummy:MLP:2 dev:MLP:14 tap dev:MLN:14 tap dev:MLN:14 tap dev:MLP:14 dummy:MLP:2 tap}}
-        {n FOLDB {tap dummy:MLP:2 dev:MLN:14 tap dev:MLP:14 tap dev:MLP:14 tap dev:MLN:14 dummy:MLP:2 tap}}
+        {n FOLDA {tap dummy:MLP:2 dev:MLP:7 tap dev:MLN:7 tap dev:MLN:7 tap dev:MLP:7 dummy:MLP:2 tap}}
+        {n FOLDB {tap dummy:MLP:2 dev:MLN:7 tap dev:MLP:7 tap dev:MLP:7 tap dev:MLN:7 dummy:MLP:2 tap}}
+        {cap COMP {cap:CCP cap:CCN}}
         {p INPUT {tap dev:M0:11 gap tap:tail dummy:M1P:2:tail dev:M1P:7 dev:M1N:7 tap:tail dev:M1N:7 dev:M1P:7
                   dummy:M1P:2:tail tap:tail gap dev:M0:11 tap}}
         {p SRCP {tap dev:MC3P:all tap dummy:MC4P:2 dev:MC4P:4 dev:MC4N:4 tap dev:MC4N:4 dev:MC4P:4 dummy:MC4P:2
                  tap dev:MC3N:all tap}}
         {p OUTP {tap dev:MP2CP:all dev:MP2AP:all tap dummy:MKP:2 dev:MKP:4 dev:MKN:4 tap dev:MKN:4 dev:MKP:4
                  dummy:MKP:2 tap dev:MP2AN:all dev:MP2CN:all tap}}
-        {cap MILLER {cap:CABP cap:CCP cap:CCN cap:CABN}}
+        {cap CAB {cap:CABP cap:CABN}}
         {p MISCP {tap dev:MS3 dev:MRFPP dev:MB dev:MPL dev:MPK dev:MPKD dev:MPC tap dev:MC2 dev:MBC
-                  dev:MPZ dev:MI1 dev:MS1 dev:MS2 dev:MS16 dev:MS12 dev:MRFNP dev:MS4 tap}}
+                  dev:MI1 dev:MS1 dev:MS2 dev:MS16 dev:MS12 dev:MRFNP dev:MS4 tap}}
         {res RESP {res:RHP}}
         {res RESN {res:RHN}}
         {cap BIAS {cap:CBC cap:CREF}}
     }
-    # Sensitive nets, whose trunks go nearest the rows: the inputs, folding nodes, first-stage
-    # outputs and outputs
-    variable inner {inp inn fp fn xp xn outp outn zp zn}
+    # Sensitive nets, whose trunks go nearest the rows: the inputs, folding (compensation)
+    # nodes, first-stage outputs and outputs
+    variable inner {inp inn fp fn xp xn outp outn}
+    # Bias nets set between neighbouring sensitive trunks as shields: side by side, each input's
+    # trunk took 12 fF from the other input's and from a folding node's, and the first-stage
+    # output's 9 fF from the folding node's, which bypasses the cascode. The inputs and the
+    # bias nets other than vbn and vcas leave at the right edge, so that each side has a
+    # shield for each pair of neighbours.
+    variable quiet {vbn vcas vcasp ibias vcmref vbc}
+    # The first-stage output's trunk stays beside the output's: their 15 fF, a small Miller
+    # capacitor around the output stage, gave 0.5 to 0.8 degree of phase margin in the loop
+    # bench of the extracted OTA (doc/notes/layout-ota-cmfb.md)
+    variable pairs {{xp outp} {xn outn}}
 }
 
 proc mdac::ota {} {
     variable root
     mdac::start ota
     lassign [mdac::rows::read_netlist [file join $root build spice ota.spice]] devs ports
-    set bb [mdac::rows::leaf $devs $ports $mdac::ota::spec $mdac::ota::inner bottom {inp inn}]
+    set bb [mdac::rows::leaf $devs $ports $mdac::ota::spec $mdac::ota::inner bottom {inp inn vcasp ibias vcmref vbc} $mdac::ota::quiet $mdac::ota::pairs]
     puts "LAYOUT ota rows drawn, extent [join $bb { }] um"
 }

@@ -298,8 +298,11 @@ proc mdac::rows::draw_res {u x0 yc ch inst} {
 # ports: the schematic's ports, each given a trunk with its label at the nearer of the top
 # and bottom edges (edge near), or all at the top or bottom edge (edge top, bottom). inner: nets whose trunks go nearest the rows, so that their tracks are
 # shortest (the sensitive nodes), in that order. right: nets whose trunks go to the right
-# edge whatever their pins' mean position.
-proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}}} {
+# edge whatever their pins' mean position. quiet: bias nets whose trunks are set between
+# neighbouring sensitive trunks as shields; where a side has none left, the slot stays empty.
+# Without quiet ("none") the sensitive trunks are neighbours. pairs: sensitive nets that stay
+# neighbours without a shield.
+proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}} {quiet none} {pairs {}}} {
     variable risers; variable tpitch; variable cmargin; variable trpitch; variable trw; variable supw
     variable resmark {}
     array unset risers
@@ -479,15 +482,40 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}}} {
         foreach n [set $side] {if {$n ni $l} {lappend l $n}}
         set $side $l
     }
+    # Shields between neighbouring sensitive trunks: a quiet net, or an empty slot
+    if {$quiet ne "none"} {
+        foreach side {left right} {
+            set sens {}
+            set rest {}
+            foreach n [set $side] {if {$n in $inner} {lappend sens $n} else {lappend rest $n}}
+            set q {}
+            foreach n $rest {if {$n in $quiet} {lappend q $n}}
+            set l {}
+            foreach n $sens {
+                set prev [lindex $l end]
+                if {[llength $l] > 0 && [list $prev $n] ni $pairs && [list $n $prev] ni $pairs} {
+                    if {[llength $q] > 0} {
+                        lappend l [lindex $q 0]
+                        set q [lrange $q 1 end]
+                    } else {
+                        lappend l ""
+                    }
+                }
+                lappend l $n
+            }
+            foreach n $rest {if {$n ni $l} {lappend l $n}}
+            set $side $l
+        }
+    }
     set k 0
     foreach n $left {
-        dict set trunks $n [list [expr {$xl - 1.2 - $k * $trpitch}]]
+        if {$n ne ""} {dict set trunks $n [list [expr {$xl - 1.2 - $k * $trpitch}]]}
         incr k
     }
     set xsl [expr {$xl - 1.2 - $k * $trpitch - 0.5 - $supw / 2.0}]
     set k 0
     foreach n $right {
-        dict set trunks $n [list [expr {$xr + 1.2 + $k * $trpitch}]]
+        if {$n ne ""} {dict set trunks $n [list [expr {$xr + 1.2 + $k * $trpitch}]]}
         incr k
     }
     set xsr [expr {$xr + 1.2 + $k * $trpitch + 0.5 + $supw / 2.0}]

@@ -55,9 +55,9 @@ Right of it, the bottom-plate matrix has one transmission gate per bottom plate 
 
 Both leaves are stacks of rows drawn by `rows.tcl` from a placement table at the top of `ota.tcl` and `cmfb.tcl`. The table names only where each device goes; every device's W, L, fingers and nets are read from the xschem netlist (`build/spice/ota.spice`, `build/spice/cmfb.spice`), so a size change in the schematic is a re-run of `make netlist layout`. A unit is one generator cell of some of a device's fingers (W / ng each); the run stops if a device's fingers do not add up to its ng. A changed finger count must still divide into the units that the table gives (for the fold sinks, four units of ng / 4).
 
-Each unit has Metal3 straps over it: its gate above (raised from the generator's gate bar on each finger), its drains and sources below, on Metal2 taken down from the stripes. A Metal4 riser from each strap reaches the routing channel above the row, where every net of the row has one Metal3 track. A net that reaches more than one channel, and every port, has a Metal5 trunk at the left or right edge; the supplies have 2 um trunks on both edges. Risers, tracks and trunks of different nets never share a place, so the wiring is correct by construction. The sensitive nets (the inputs, the folding nodes, the first-stage outputs, the outputs and the Miller nodes of the OTA; the outputs and the control line of the CMFB) get the trunks nearest the rows and never lie on neighbouring tracks of a channel. Capacitor rows have their channel below them, reached by Metal5 tabs from the bottom plate and, through TopVia1, from a TopMetal1 tab on the top plate. Every port leaves at the bottom edge.
+Each unit has Metal3 straps over it: its gate above (raised from the generator's gate bar on each finger), its drains and sources below, on Metal2 taken down from the stripes. A Metal4 riser from each strap reaches the routing channel above the row, where every net of the row has one Metal3 track. A net that reaches more than one channel, and every port, has a Metal5 trunk at the left or right edge; the supplies have 2 um trunks on both edges. Risers, tracks and trunks of different nets never share a place, so the wiring is correct by construction. The sensitive nets (the inputs, the folding nodes, which are the compensation nodes, the first-stage outputs and the outputs of the OTA; the outputs and the control line of the CMFB) get the trunks nearest the rows and never lie on neighbouring tracks of a channel. In the OTA a bias net's trunk (vbn, vcas, vcasp, ibias, vcmref, vbc) lies between each two sensitive trunks as a shield: side by side over the block's height, the first-stage output's trunk took 15 fF from the output's and 9 fF from the folding node's, which bypass the output stage and the cascode, and each input's 12 fF from the other input and from the folding node. Capacitor rows have their channel below them, reached by Metal5 tabs from the bottom plate and, through TopVia1, from a TopMetal1 tab on the top plate. Every port leaves at the bottom edge.
 
-OTA rows, from the bottom: the n-side switches, nulling devices and bias (MISCN); the output NMOS at both ends around the cascodes MCAP and MCAN as ABBA BAAB (CASN); the fold sinks MLP and MLN in two rows, ABBA and BAAB, a two-dimensional common centroid (FOLDA, FOLDB); the input pair, ABBA in its own n-well tied to tail with its own dummies and taps, between the two halves of the tail source (INPUT); the current sources MC4P and MC4N as ABBA with MC3P and MC3N at the ends (SRCP); the output PMOS at both ends around the p cascodes MKP and MKN as ABBA (OUTP); the Miller capacitors CCP and CCN with CABP and CABN (MILLER) beside the output rows; the p-side switches and bias (MISCP); the two rhigh resistors; CBC and CREF. The p half is left of the axis and the n half its mirror image. Matched groups have dummies of two fingers at their ends, every terminal on the rail (on tail in the input pair's well). Each row has substrate or n-well taps at its ends and between its groups, so that no diffusion is 20 um from a tap (LU.a, LU.b), and a substrate guard ring surrounds the rows, tied to every ground track that crosses it.
+OTA rows, from the bottom: the n-side switches and bias (MISCN); the output NMOS at both ends around the cascodes MCAP and MCAN as ABBA BAAB (CASN); the fold sinks MLP and MLN in two rows, ABBA and BAAB, a two-dimensional common centroid (FOLDA, FOLDB); the compensation capacitors CCP and CCN, p left and n right, next to the fold rows, top plate on the folding node and bottom plate on the output (COMP); the input pair, ABBA in its own n-well tied to tail with its own dummies and taps, between the two halves of the tail source (INPUT); the current sources MC4P and MC4N as ABBA with MC3P and MC3N at the ends (SRCP); the output PMOS at both ends around the p cascodes MKP and MKN as ABBA (OUTP); the class-AB coupling capacitors CABP and CABN (CAB) above the output rows; the p-side switches and bias (MISCP); the two rhigh resistors; CBC and CREF. The p half is left of the axis and the n half its mirror image. Matched groups have dummies of two fingers at their ends, every terminal on the rail (on tail in the input pair's well). Each row has substrate or n-well taps at its ends and between its groups, so that no diffusion is 20 um from a tap (LU.a, LU.b), and a substrate guard ring surrounds the rows, tied to every ground track that crosses it.
 
 CMFB rows: the NMOS switches, the PMOS switches, and the capacitors CSP, CRP, CATT, CRN and CSN, the outp side left and the outn side right.
 
@@ -75,22 +75,22 @@ All figures are from the extracted layout (Magic, capacitance only), from `signo
 |---|---|---|---|---|
 | cap_array | no violation | 32 devices and 13 ports match | 10004 | 224.0 |
 | mdac_switches | no violation | 118 devices and 47 ports match | 5944 | 1036.6 |
-| ota | no violation | 66 devices and 12 ports match | 24554 | 1465.9 |
+| ota | no violation | 60 devices and 12 ports match | 25726 | 1401.7 |
 | cmfb | no violation | 29 devices and 13 ports match | 4399 | 293.2 |
-| mdac_core | no violation | 245 devices and 37 ports match | 85824 | 3226.2 |
+| mdac_core | no violation | 239 devices and 37 ports match | 91017 | 3154.5 |
 
 Wiring capacitance of each summing node in the core (top plate, summing line, bus and gap lines and the OTA's input merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`):
 
 | bank, side | total, fF | to its own bottom plates, fF | to vss, vdd and vcms, fF | to other nets, fF |
 |---|---|---|---|---|
-| A, p | 84.02 | 8.44 (b1ap 4.21, b2ap 4.23) | 32.61 | 42.97 |
-| A, n | 75.76 | 8.44 (b1an 4.21, b2an 4.23) | 36.41 | 30.92 |
-| B, p | 83.96 | 8.43 (b1bp 4.21, b2bp 4.22) | 30.18 | 45.35 |
-| B, n | 75.70 | 8.43 (b1bn 4.21, b2bn 4.22) | 33.99 | 33.29 |
+| A, p | 92.68 | 8.44 (b1ap 4.21, b2ap 4.23) | 32.33 | 51.91 |
+| A, n | 80.82 | 8.44 (b1an 4.21, b2an 4.23) | 37.31 | 35.07 |
+| B, p | 92.61 | 8.43 (b1bp 4.21, b2bp 4.22) | 29.90 | 54.28 |
+| B, n | 80.76 | 8.43 (b1bn 4.21, b2bn 4.22) | 34.89 | 37.44 |
 
-The other nets are mostly the OTA's tail (9.07 fF on the p side, 5.88 fF on the n side, through the input pair's gate straps), the other summing node (8.29 fF, mostly inside the OTA, where the two input tracks share channels), the other bank's top plate (4.4 fF), the fold node and ibias (about 4 fF each) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap). The p side carries 8.3 fF more than the n side, mostly inside the OTA, where the input track of the p-side summing node (the OTA's inn) couples more to tail and fp, and the n side's (inp) to ibias and vss. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
+The other nets are mostly the OTA's tail (9.1 fF on the p side, 5.9 fF on the n side, through the input pair's gate straps), the bias trunks that shield each input's trunk in the OTA (vbc 8.5 fF on each side, vcasp 8.4 fF on the p side), ibias (5.7 and 6.6 fF), the other bank's top plate (4.4 fF) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap); the two summing nodes couple 1.6 fF to each other (8.3 fF before the trunks were shielded). The p side carries 11.9 fF more than the n side, mostly inside the OTA, where the input track of the p-side summing node (the OTA's inn) couples more to tail and vcasp. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
 
-The outputs carry 167.2 fF (outp) and 135.7 fF (outn) of wiring in the core, 63.6 and 62.6 fF of it inside the OTA; outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 145.9 fF (fp) and 134.1 fF (fn), the first-stage outputs 87.8 fF (xp) and 94.9 fF (xn), the inputs 25.7 fF (inp) and 30.6 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs). In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
+The outputs carry 168.7 fF (outp) and 145.9 fF (outn) of wiring in the core, 66.3 and 73.5 fF of it inside the OTA; outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes, which are the compensation nodes, carry 149.1 fF (fp) and 141.0 fF (fn), the first-stage outputs 98.7 fF (xp) and 105.3 fF (xn), 14.8 fF of it to the output on each side, the inputs 31.0 fF (inp) and 39.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 
