@@ -94,6 +94,15 @@ The outputs carry 168.7 fF (outp) and 145.9 fF (outn) of wiring in the core, 66.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 
-The ota_loop bench, run once per corner on the extracted OTA outside the models configuration, gives phase margins 0.5 to 7 degrees below the schematic's: 65.8 / 68.8 degrees at typ, 73.6 / 71.1 at slow, 37.3 / 89.9 at slow_cold and 60.8 / 61.5 at fast (fast / low-power speed; `doc/notes/layout-ota-cmfb.md`).
+The ota_loop and settling benches were run once per corner, one speed a run, outside the models configuration (`signoff sim` of scratch copies of it in `build/` that give the OTA, or the core, its layout; the CMFB and bias_gen from their schematics in the loop bench; `doc/notes/layout-ota-cmfb.md`). Phase margin, fast / low-power speed, degrees, extracted against the schematic's:
 
-Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics); a compact core (the OTA is 135 x 182 um and the core 85824 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
+| corner | extracted OTA | schematic | settling error at 24 ns, extracted core, mV | schematic, mV |
+|---|---|---|---|---|
+| typ | 58.6 / 61.6 | 62.2 / 66.0 | 0.076 | 0.059 |
+| slow | 60.0 / 63.1 | 63.3 / 67.2 | 0.242 | 0.011 |
+| slow_cold | 58.8 / 68.3 | 62.1 / 71.8 | 0.355 | 0.362 |
+| fast | 57.1 / 60.4 | 60.9 / 64.8 | 0.078 | 0.011 |
+
+The drawn OTA loses 3.3 to 4.7 degrees at fast speed and misses the 60 degree bound at typ, slow (by 0.03), slow_cold and fast; the settling error of the extracted core stays under 0.4 mV at every corner. The first-stage outputs' wiring (99 and 105 fF, mostly in the devices' own stripes) costs the most margin. Each loop run took 0.6 to 2.9 CPU-minutes and each settling run 2.6 to 3.4 CPU-minutes (about 3 on the schematic).
+
+Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics); a phase margin of 60 degrees on the extracted OTA; a compact core (the OTA is 125 x 205 um and the core 91017 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).

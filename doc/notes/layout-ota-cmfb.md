@@ -43,3 +43,17 @@ With MZP and MZN at 3 / 0.18 um, CCP and CCN at 25 x 25 um and MLP and MLN at 18
 ## Loop of the extracted OTA
 
 The ota_loop bench was run once per corner with the OTA simulated from its extraction (`signoff sim` of a scratch copy of the models configuration, kept in `build/`, that gives the OTA its layout `build/layout/ota.gds` and its schematic without wire loads; the CMFB and bias_gen from their schematics). Phase margin, fast / low-power speed, in degrees, extracted against the schematic's: typ 65.8 / 68.8 (70.5 / 74.5), slow 73.6 / 71.1 (79.3 / 76.3), slow_cold 37.3 / 89.9 (37.8 / 96.8), fast 60.8 / 61.5 (65.2 / 66.7). The drawn wiring costs 0.5 to 7 degrees; fast keeps 0.8 degree above the 60 degree bound, and slow_cold at fast speed still misses as with the schematic. The unity-gain frequency of the extracted OTA at typ and fast speed is 74.1 MHz. Each run took about 8 CPU-minutes (two speeds, 4.7 minutes of wall time), against about 1 CPU-minute on the schematic: the extraction carries about 1500 capacitors. The other OTA, CMFB and core benches have not been run on the extraction.
+
+## The reworked OTA
+
+The OTA without its nulling devices, with CCP and CCN of 26.5 x 26.5 um from the outputs to the folding nodes and fold sinks of 112 / 2 um in 28 fingers needed only its placement table changed: the removed devices out of the MISCN and MISCP rows, the fold sinks in units of seven fingers, and CCP and CCN in a row of their own (COMP) right above the fold rows, the p side left and the n side right, top plate on the folding node, whose tab and track then lie next to the fold rows' channel. `make layout` and `signoff run layout/leaves.toml --only drc,lvs` passed at the first run (60 devices in the OTA, 239 in the core).
+
+## Trunks side by side
+
+In the first extraction of the reworked OTA (`signoff extract layout/leaves.toml ota`) each sensitive trunk lay beside the next at the block's edge: inp beside inn (11.8 fF), inn beside fn (12.0 fF, against 2.1 fF from inp to fp), xp beside fp and outp (25.5 and 14.8 fF in all). A bias net's trunk now lies between each two neighbours (`quiet` in the OTA's table): inp to inn fell to 1.4 fF, inn to fn to 3.0 fF, xp to fp to 16.4 fF (the rest is inside the cascode's own fingers). With xp also shielded from outp, the loop bench lost 0.5 degree at typ and 0.8 degree at fast (fast speed): the 15 fF from xp to outp acts as a small Miller capacitor around the output stage. xp and xn stay beside outp and outn (`pairs`).
+
+## Loop and settling of the extracted reworked OTA and core
+
+Which wiring costs the phase margin: the ota_loop deck at typ, fast speed, run by hand on the first extraction with the wiring capacitors of some nets taken out: all (58.85 degrees), without those of xp and xn 61.10, of fp and fn 59.72, of outp and outn 59.25. The first-stage outputs cost the most. Neither a 1.1 um track pitch (the OTA 35 um taller) nor rows reordered so that the cascodes sit next to the output PMOS changed xp's 99 fF: most of it lies in the cascodes', the output NMOS's and the p cascodes' own stripes and straps (xp to vcas 16 fF, to fp 16 fF, to vss 20 fF), not in the tracks. The drawn OTA misses 60 degrees at fast speed at typ, slow, slow_cold and fast by up to 2.9 degrees; closing that is a change of the compensation in the schematic with these loads, not of the routing.
+
+With every sensitive trunk shielded, xp from outp too, the settling deck at slow_cold on the extracted core (`signoff sim` of a scratch configuration that gives the core its layout, the core's extraction covering the leaves and their wiring) gave 1.52 mV against 0.362 mV from the schematic and the 0.4 mV bound. Its inner nodes, saved in a run by hand: the residue crosses its final value at 21 ns, is 1.5 mV above it at 24 ns and 0.4 mV below at 40 ns, in step with the outputs' common mode, which rises from 0.54 to 0.645 V at 16 ns and falls back to 0.597 V at 30 ns; xp dips from 0.42 to 0.23 V while slewing, fp stays between 0.095 and 0.137 V, no node is pinned at a rail. Runs with the wiring capacitors of some nets taken out: without those of the OTA's fp, fn, xp and xn 0.43 mV; of outp and outn 0.91 mV; of the summing nodes and top plates 1.40 mV. With xp and xn beside outp and outn again (15 fF each), the same deck gives 0.355 mV at slow_cold and at most 0.242 mV at the other corners.
