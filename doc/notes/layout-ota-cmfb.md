@@ -56,4 +56,4 @@ In the first extraction of the reworked OTA (`signoff extract layout/leaves.toml
 
 Which wiring costs the phase margin: the ota_loop deck at typ, fast speed, run by hand on the first extraction with the wiring capacitors of some nets taken out: all (58.85 degrees), without those of xp and xn 61.10, of fp and fn 59.72, of outp and outn 59.25. The first-stage outputs cost the most. Neither a 1.1 um track pitch (the OTA 35 um taller) nor rows reordered so that the cascodes sit next to the output PMOS changed xp's 99 fF: most of it lies in the cascodes', the output NMOS's and the p cascodes' own stripes and straps (xp to vcas 16 fF, to fp 16 fF, to vss 20 fF), not in the tracks. The drawn OTA misses 60 degrees at fast speed at typ, slow, slow_cold and fast by up to 2.9 degrees; closing that is a change of the compensation in the schematic with these loads, not of the routing.
 
-With every sensitive trunk shielded, xp from outp too, the settling deck at slow_cold on the extracted core (`signoff sim` of a scratch configuration that gives the core its layout, the core's extraction covering the leaves and their wiring) gave 1.52 mV against 0.362 mV from the schematic and the 0.4 mV bound. Its inner nodes, saved in a run by hand: the residue crosses its final value at 21 ns, is 1.5 mV above it at 24 ns and 0.4 mV below at 40 ns, in step with the outputs' common mode, which rises from 0.54 to 0.645 V at 16 ns and falls back to 0.597 V at 30 ns; xp dips from 0.42 to 0.23 V while slewing, fp stays between 0.095 and 0.137 V, no node is pinned at a rail. Runs with the wiring capacitors of some nets taken out: without those of the OTA's fp, fn, xp and xn 0.43 mV; of outp and outn 0.91 mV; of the summing nodes and top plates 1.40 mV. With xp and xn beside outp and outn again (15 fF each), the same deck gives 0.355 mV at slow_cold and at most 0.242 mV at the other corners.
+With every sensitive trunk shielded, xp from outp too, the settling deck at slow_cold on the extracted core (`signoff sim` of a scratch configuration that gives the core its layout, the core's extraction covering the leaves and their wiring) gave 1.52 mV against 0.362 mV from the schematic and the 0.4 mV bound. Its inner nodes, saved in a run by hand: the residue crosses its final value at 21 ns, is 1.5 mV above it at 24 ns and 0.4 mV below at 40 ns, in step with the outputs' common mode, which rises from 0.54 to 0.645 V at 16 ns and falls back to 0.597 V at 30 ns; xp dips from 0.42 to 0.23 V while slewing, fp stays between 0.095 and 0.137 V, no node is pinned at a rail. Runs with the wiring capacitors of some nets taken out: without those of the OTA's fp, fn, xp and xn 0.43 mV; of outp and outn 0.91 mV; of the summing nodes and top plates 1.40 mV; with 22.8 fF added to outn, so that both outputs carry the same wiring, 1.53 mV (the outputs' imbalance is not the cause). With xp and xn beside outp and outn again (15 fF each), the same deck gives 0.355 mV at slow_cold and at most 0.242 mV at the other corners.
