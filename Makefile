@@ -28,15 +28,20 @@ include rtl/rtl.mk
 
 # MDAC core layout (Magic), written to build/layout in one run
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_LEAVES := cap_array mdac_switches
+LAYOUT_LEAVES := cap_array mdac_switches ota cmfb
 LAYOUT_CELLS := $(LAYOUT_LEAVES) mdac_core
 LAYOUT_TCL   := $(wildcard layout/*.tcl)
 
 layout: build/layout/done $(patsubst %,build/layout/lvs/%.spice,$(LAYOUT_LEAVES))
 
-build/layout/done: $(LAYOUT_TCL)
+# The OTA reads its sizes from its netlist. Device cells are named by Magic's seeded
+# generator, so stale ones are cleared first. Magic's GDS of the OTA then gets the
+# resistor layers that Magic leaves out.
+build/layout/done: $(LAYOUT_TCL) layout/res_layers.py build/spice/ota.spice build/spice/cmfb.spice
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
 	LAYOUT_OUT=$(@D) LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl </dev/null
+	for c in ota mdac_core; do $${PYTHON_EXE:-python3} layout/res_layers.py $(@D)/$$c.gds $(@D)/$$c.gds; done
 	@touch $@
 
 # Drawn leaves are matched without their estimated wire loads
@@ -46,7 +51,7 @@ build/layout/lvs/%.spice: build/spice/%.spice
 
 # Pictures of the drawn leaves, committed under doc/
 layout-png: layout
-	for c in $(LAYOUT_LEAVES); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
+	for c in $(LAYOUT_CELLS); do PDK_ROOT=$(PDK_ROOT) $${PYTHON_EXE:-python3} layout/render.py build/layout/$$c.gds doc/layout_$$c.png 800; done
 
 # Main jobs
 typ: all

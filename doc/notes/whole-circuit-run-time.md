@@ -61,3 +61,7 @@ Levers left: fewer transistors in `phase_gen` (the twelve word latches take 96 a
 ## Wake bench length
 
 The wake bench now ends 55 cycles after release (3.06 µs) instead of 90, with three conversions after release. At slow_cold, with the kept `phase_gen` and the clock through 50 Ω, the 55-cycle run (`signoff sim`, reltol 1e-3) gave the codes 696, 696, 703 and valid_ns 1415.3. The same deck run to 90 cycles gave 696, 696, 703, 702, 703, 702, 704 and the same valid_ns 1415.3, so the shorter run reads the same figure there. At typ the 55-cycle run gave 702 in all three conversions (valid_ns 415.1); the 90-cycle run was not repeated there. The codes' check must then expect three conversions after release.
+
+## With the extracted core
+
+With the MDAC core simulated from its extraction (capacitance only, about 1400 wiring capacitors), the first 1 µs of the convert bench at typ (20 clock cycles, from the supply ramp) took 378 s of CPU time against 188 s with the schematics: 18.9 against 9.4 s per clock cycle, a factor of 2.0 (`signoff sim` of scratch copies of the models configuration with the deck cut at 1 µs, one thread a run). At that rate the 15.8 µs convert run would take about 170 CPU-minutes instead of 85.
