@@ -5,7 +5,8 @@
 #   dev:NAME:K    one unit of K fingers of NAME ("all" = every finger in one unit)
 #   dummy:NAME:K  a dummy of K fingers sized like NAME, every terminal on the rail
 #   tap           a substrate (n rows) or n-well (p rows) tap strip
-#   cap:NAME, res:NAME
+#   cap:NAME, res:NAME (with :x, mirrored: the cap's top plate tab at its left, the
+#                 resistor's first terminal at its right)
 # The p half sits left of the axis (x = 0) and the n half right of it, mirrored.
 # Every port leaves at the bottom edge, towards the core's bus; the inputs leave at the
 # right, next to the switches' summing nodes.
@@ -19,7 +20,7 @@ namespace eval mdac::ota {
                  dev:MCAN:4 dev:MCAP:4 dev:MCAP:4 dev:MCAN:4 dummy:MCAP:2 tap dev:MN2N:all tap}}
         {n FOLDA {tap dummy:MLP:2 dev:MLP:7 tap dev:MLN:7 tap dev:MLN:7 tap dev:MLP:7 dummy:MLP:2 tap}}
         {n FOLDB {tap dummy:MLP:2 dev:MLN:7 tap dev:MLP:7 tap dev:MLP:7 tap dev:MLN:7 dummy:MLP:2 tap}}
-        {cap COMP {cap:CCP cap:CCN}}
+        {cap COMP {res:RCP:x cap:CCP:x cap:CCN res:RCN}}
         {p INPUT {tap dev:M0:11 gap tap:tail dummy:M1P:2:tail dev:M1P:7 dev:M1N:7 tap:tail dev:M1N:7 dev:M1P:7
                   dummy:M1P:2:tail tap:tail gap dev:M0:11 tap}}
         {p SRCP {tap dev:MC3P:all tap dummy:MC4P:2 dev:MC4P:4 dev:MC4N:4 tap dev:MC4N:4 dev:MC4P:4 dummy:MC4P:2

@@ -72,7 +72,8 @@ proc mdac::rows::num {v} {
 
 # Expand a row description into units.
 # Tokens: tap; dev:NAME:K (K fingers, one unit); dummy:NAME:K (K fingers like NAME, all to the rail);
-# cap:NAME; res:NAME
+# cap:NAME; res:NAME. A cap or res token with a third part x is drawn mirrored: the cap's top
+# plate tab at its left and its bottom plate tab at its right, the resistor's first terminal at its right
 proc mdac::rows::units {devs row} {
     set out {}
     foreach tok $row {
@@ -106,14 +107,16 @@ proc mdac::rows::units {devs row} {
                 set d [dict get $devs $name]
                 set p [dict get $d params]
                 lassign [dict get $d nets] top bot
-                lappend out [dict create kind cap name $name w [dict get $p w] l [dict get $p l] top $top bot $bot]
+                lappend out [dict create kind cap name $name w [dict get $p w] l [dict get $p l] top $top bot $bot \
+                    mirror [expr {[lindex $parts 2] eq "x"}]]
             }
             res {
                 set name [lindex $parts 1]
                 set d [dict get $devs $name]
                 set p [dict get $d params]
                 lassign [dict get $d nets] r1 r2 rb
-                lappend out [dict create kind res name $name w [dict get $p w] l [dict get $p l] r1 $r1 r2 $r2 rb $rb]
+                lappend out [dict create kind res name $name model [dict get $d model] w [dict get $p w] l [dict get $p l] \
+                    r1 $r1 r2 $r2 rb $rb mirror [expr {[lindex $parts 2] eq "x"}]]
             }
             default {error "unknown row token $tok"}
         }
@@ -247,12 +250,14 @@ proc mdac::rows::draw_cap {u x0 yb ch inst} {
     set yc [expr {$yb + $vp}]
     set cell [mdac::device cap_cmim w $w l $l]
     mdac::place $cell $inst $xc $yc
-    # Bottom plate (Metal5): a tab at the left, down to the channel
-    set bx [expr {$xc - $hp + 0.3}]
+    # Bottom plate (Metal5): a tab at the left (mirrored: right), down to the channel
+    set mir [expr {[dict exists $u mirror] && [dict get $u mirror]}]
+    set bx [expr {$mir ? $xc + $hp - 1.3 : $xc - $hp + 0.3}]
     mdac::rect m5 $bx [expr {$yb + 0.1}] [expr {$bx + 1.0}] $yb
     mdac::rows::riser $ch [dict get $u bot] [expr {$bx + 0.5}] $yb
-    # Top plate (TopMetal1 over the MIM): a tab down past the plate, TopVia1 to a Metal5 pad
-    set tx1 [expr {$xc + $w / 2.0 - 0.4}]
+    # Top plate (TopMetal1 over the MIM): a tab down past the plate at the right (mirrored:
+    # left), TopVia1 to a Metal5 pad
+    set tx1 [expr {$mir ? $xc - $w / 2.0 + 2.4 : $xc + $w / 2.0 - 0.4}]
     set tx0 [expr {$tx1 - 2.0}]
     mdac::rect m6 $tx0 [expr {$yc}] $tx1 [expr {$yb - 2.9}]
     set vx [expr {($tx0 + $tx1) / 2.0}]
@@ -263,35 +268,55 @@ proc mdac::rows::draw_cap {u x0 yb ch inst} {
     return [list [expr {$xc - $hp}] [expr {$yb - 2.9}] [expr {$xc + $hp}] [expr {$yb + 2 * $vp}]]
 }
 
-# High-resistance poly resistor, laid along x with its guard ring, centred in the slot at yc
-proc mdac::rows::draw_res {u x0 yc ch inst} {
+# Poly resistor (rhigh or rppd, the kit's generator of the schematic's model), laid along x
+# with its guard ring, centred in the slot at yc. In a resistor row its risers are Metal3
+# points for the channel above, the ring tied on its upper side. In a capacitor row (capch 1)
+# the channel is below: each riser gets a Via3 and Via4 stack to a Metal5 pad, for the
+# channel's Metal5 tabs, and the ring is tied on its lower side.
+proc mdac::rows::draw_res {u x0 yc ch inst {capch 0}} {
     set l [dict get $u l]
+    set w [dict get $u w]
     set sw [mdac::rows::unit_width $u]
     set xc [expr {$x0 + $sw / 2.0}]
-    set cell [mdac::device rhigh w [dict get $u w] l $l bar 0]
+    set cell [mdac::device [dict get $u model] w $w l $l bar 0]
     mdac::place $cell $inst $xc $yc 90
     variable resmark
     # Both ends: the generator's Metal2 pad, grown, and a Via2 to a Metal3 strap
     set e [expr {$l / 2.0 + 0.24}]
-    foreach s {-1 1} net [list [dict get $u r1] [dict get $u r2]] {
+    set ends [list [dict get $u r1] [dict get $u r2]]
+    if {[dict get $u mirror]} {set ends [lreverse $ends]}
+    foreach s {-1 1} net $ends {
         set x [expr {$xc + $s * $e}]
         mdac::rect m2 [expr {$x - 0.2}] [expr {$yc - 0.2}] [expr {$x + 0.2}] [expr {$yc + 0.2}]
         mdac::rows::via2 $x $yc
         set xr [expr {$x - $s * 0.7}]
         mdac::rows::strap3 $x $xr $yc
+        if {$capch} {mdac::rows::stack35 $xr $yc}
         mdac::rows::riser $ch $net $xr $yc
     }
-    # Guard ring to the rail: Metal1 pad on its upper side, up to Metal3
-    set yr [expr {$yc + 0.81}]
-    set y [expr {$yr + 0.35}]
-    mdac::rect m1 [expr {$xc - 0.15}] [expr {$yr - 0.08}] [expr {$xc + 0.15}] [expr {$y + 0.2}]
+    # Guard ring to the rail: a Metal1 pad on its upper (capch: lower) side, up to Metal3;
+    # the ring's contacts are centred 0.56 um outside the resistor's poly
+    set dir [expr {$capch ? -1 : 1}]
+    set yr [expr {$yc + $dir * ($w / 2.0 + 0.56)}]
+    set y [expr {$yr + $dir * 0.35}]
+    mdac::rect m1 [expr {$xc - 0.15}] [expr {$yr - $dir * 0.08}] [expr {$xc + 0.15}] [expr {$y + $dir * 0.2}]
     mdac::rect via1 [expr {$xc - 0.1}] [expr {$y - 0.1}] [expr {$xc + 0.1}] [expr {$y + 0.1}]
     mdac::rect m2 [expr {$xc - 0.15}] [expr {$y - 0.3}] [expr {$xc + 0.15}] [expr {$y + 0.3}]
     mdac::rows::via2 $xc $y
     mdac::rows::strap3 [expr {$xc - 0.3}] [expr {$xc + 0.3}] $y
+    if {$capch} {mdac::rows::stack35 $xc $y}
     mdac::rows::riser $ch [dict get $u rb] $xc $y
     lappend resmark [list [expr {$xc - $e - 0.5}] [expr {$yc - 0.45}] [expr {$xc + $e + 0.5}] [expr {$yc + 0.45}]]
-    return [list [expr {$xc - $l / 2.0 - 1.3}] [expr {$yc - 1.3}] [expr {$xc + $l / 2.0 + 1.3}] [expr {$yc + 1.3}]]
+    set hh [expr {$w / 2.0 + 1.05}]
+    return [list [expr {$xc - $l / 2.0 - 1.3}] [expr {$yc - $hh}] [expr {$xc + $l / 2.0 + 1.3}] [expr {$yc + $hh}]]
+}
+
+# Via3, a Metal4 pad, Via4 and a Metal5 pad on a Metal3 point
+proc mdac::rows::stack35 {x y} {
+    mdac::rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    mdac::rect m4 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    mdac::rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    mdac::rect m5 [expr {$x - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.3}]
 }
 
 # Draw a whole leaf: spec is a list of rows {kind name tokens}, kind n, p, res or cap.
@@ -388,15 +413,28 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}} {quiet 
             }
             cap {
                 # Channel first (below), then the capacitors
+                # A resistor in a capacitor row sits with its guard ring on the plates' bottom line
                 set nets {}
-                foreach u $units {lappend nets [dict get $u top] [dict get $u bot]}
+                foreach u $units {
+                    if {[dict get $u kind] eq "res"} {
+                        lappend nets [dict get $u r1] [dict get $u r2] [dict get $u rb]
+                    } else {
+                        lappend nets [dict get $u top] [dict get $u bot]
+                    }
+                }
                 set nt [llength [lsort -unique $nets]]
                 set cy0 $y
                 set yb [expr {$y + 2 * $cmargin + $nt * $tpitch + 3.2}]
                 set hmax 0
                 foreach u $units {
-                    mdac::rows::draw_cap $u $x $yb $ch "${rname}_[dict get $u name]"
-                    set hmax [expr {max($hmax, [dict get $u l] + 1.2)}]
+                    if {[dict get $u kind] eq "res"} {
+                        set hh [expr {[dict get $u w] / 2.0 + 1.05}]
+                        mdac::rows::draw_res $u $x [expr {$yb + $hh}] $ch "${rname}_[dict get $u name]" 1
+                        set hmax [expr {max($hmax, 2 * $hh)}]
+                    } else {
+                        mdac::rows::draw_cap $u $x $yb $ch "${rname}_[dict get $u name]"
+                        set hmax [expr {max($hmax, [dict get $u l] + 1.2)}]
+                    }
                     set x [expr {$x + [mdac::rows::unit_width $u]}]
                 }
                 lappend chans [list $ch $cy0 cap]
