@@ -1,6 +1,6 @@
 # MDAC core layout
 
-The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's device generators (`sg13g2::cap_cmim`, `sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::rhigh`) and draw the wires between them. The capacitor array, the switches, the OTA and the CMFB are drawn, and the core places and joins all four.
+The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's device generators (`sg13g2::cap_cmim`, `sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::rhigh`, `sg13g2::rppd`) and draw the wires between them. The capacitor array, the switches, the OTA and the CMFB are drawn, and the core places and joins all four.
 
 | file | contents |
 |---|---|
@@ -10,14 +10,14 @@ The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's devi
 | `rows.tcl` | row placer and channel router of the OTA and the CMFB, reading sizes and connections from their netlists |
 | `ota.tcl` | the OTA leaf (`mdac::ota`): its placement table |
 | `cmfb.tcl` | the CMFB leaf (`mdac::cmfb`): its placement table |
-| `res_layers.py` | adds the layers that Magic leaves out of the rhigh resistors to the GDS of the OTA and the core |
+| `res_layers.py` | adds the layers that Magic leaves out of the rhigh and rppd resistors to the GDS of the OTA and the core |
 | `leaves.toml` | scratch sign-off configuration (kind analog) for the drawn leaves and the core |
 | `cap_ratio.sp` | bench: C1 and C2 of every bank and side of the extracted array |
 | `render.py` | renders a GDS to the pictures in `doc/` |
 
 ## Building and checking
 
-`make layout` writes every `.mag` and `.gds` to `build/layout/` in one Magic run, and the leaves' netlists without their estimated wire loads to `build/layout/lvs/`; it needs the OTA's and the CMFB's netlists (`make netlist`), from which those two leaves take their devices' sizes. It clears the old cells first (Magic names generated cells from a seeded random number, so a stale `.mag` can take a new cell's name), and adds the rhigh layers to `ota.gds` and `mdac_core.gds`, which are the layouts that `leaves.toml` checks for those two cells. The run prints Magic's own DRC count for each cell. `make layout-png` renders `doc/layout_CELL.png` of every cell.
+`make layout` writes every `.mag` and `.gds` to `build/layout/` in one Magic run, and the leaves' netlists without their estimated wire loads to `build/layout/lvs/`; it needs the OTA's and the CMFB's netlists (`make netlist`), from which those two leaves take their devices' sizes. It clears the old cells first (Magic names generated cells from a seeded random number, so a stale `.mag` can take a new cell's name), and adds the resistor layers to `ota.gds` and `mdac_core.gds`, which are the layouts that `leaves.toml` checks for those two cells. The run prints Magic's own DRC count for each cell. `make layout-png` renders `doc/layout_CELL.png` of every cell.
 
 | command | what it does | wall time |
 |---|---|---|
@@ -55,13 +55,13 @@ Right of it, the bottom-plate matrix has one transmission gate per bottom plate 
 
 Both leaves are stacks of rows drawn by `rows.tcl` from a placement table at the top of `ota.tcl` and `cmfb.tcl`. The table names only where each device goes; every device's W, L, fingers and nets are read from the xschem netlist (`build/spice/ota.spice`, `build/spice/cmfb.spice`), so a size change in the schematic is a re-run of `make netlist layout`. A unit is one generator cell of some of a device's fingers (W / ng each); the run stops if a device's fingers do not add up to its ng. A changed finger count must still divide into the units that the table gives (for the fold sinks, four units of ng / 4).
 
-Each unit has Metal3 straps over it: its gate above (raised from the generator's gate bar on each finger), its drains and sources below, on Metal2 taken down from the stripes. A Metal4 riser from each strap reaches the routing channel above the row, where every net of the row has one Metal3 track. A net that reaches more than one channel, and every port, has a Metal5 trunk at the left or right edge; the supplies have 2 um trunks on both edges. Risers, tracks and trunks of different nets never share a place, so the wiring is correct by construction. The sensitive nets (the inputs, the folding nodes, which are the compensation nodes, the first-stage outputs and the outputs of the OTA; the outputs and the control line of the CMFB) get the trunks nearest the rows and never lie on neighbouring tracks of a channel. In the OTA a bias net's trunk (vbn, vcas, vcasp, ibias, vcmref, vbc) lies between each two sensitive trunks as a shield: side by side over the block's height, the first-stage output's trunk took 15 fF from the output's and 9 fF from the folding node's, which bypass the output stage and the cascode, and each input's 12 fF from the other input and from the folding node. Capacitor rows have their channel below them, reached by Metal5 tabs from the bottom plate and, through TopVia1, from a TopMetal1 tab on the top plate. Every port leaves at the bottom edge.
+Each unit has Metal3 straps over it: its gate above (raised from the generator's gate bar on each finger), its drains and sources below, on Metal2 taken down from the stripes. A Metal4 riser from each strap reaches the routing channel above the row, where every net of the row has one Metal3 track. A net that reaches more than one channel, and every port, has a Metal5 trunk at the left or right edge; the supplies have 2 um trunks on both edges. Risers, tracks and trunks of different nets never share a place, so the wiring is correct by construction. The sensitive nets (the inputs, the folding nodes, which are the compensation nodes, the first-stage outputs and the outputs of the OTA; the outputs and the control line of the CMFB) get the trunks nearest the rows and never lie on neighbouring tracks of a channel. In the OTA a bias net's trunk (vbn, vcas, vcasp, ibias, vcmref, vbc) lies between each two sensitive trunks as a shield: side by side over the block's height, the first-stage output's trunk took 15 fF from the output's and 9 fF from the folding node's, which bypass the output stage and the cascode, and each input's 12 fF from the other input and from the folding node. Capacitor rows have their channel below them, reached by Metal5 tabs from the bottom plate and, through TopVia1, from a TopMetal1 tab on the top plate; a resistor in a capacitor row stands on the plates' bottom line and reaches the same channel by Metal5 tabs from its ends and its guard ring. Every port leaves at the bottom edge.
 
-OTA rows, from the bottom: the n-side switches and bias (MISCN); the output NMOS at both ends around the cascodes MCAP and MCAN as ABBA BAAB (CASN); the fold sinks MLP and MLN in two rows, ABBA and BAAB, a two-dimensional common centroid (FOLDA, FOLDB); the compensation capacitors CCP and CCN, p left and n right, next to the fold rows, top plate on the folding node and bottom plate on the output (COMP); the input pair, ABBA in its own n-well tied to tail with its own dummies and taps, between the two halves of the tail source (INPUT); the current sources MC4P and MC4N as ABBA with MC3P and MC3N at the ends (SRCP); the output PMOS at both ends around the p cascodes MKP and MKN as ABBA (OUTP); the class-AB coupling capacitors CABP and CABN (CAB) above the output rows; the p-side switches and bias (MISCP); the two rhigh resistors; CBC and CREF. The p half is left of the axis and the n half its mirror image. Matched groups have dummies of two fingers at their ends, every terminal on the rail (on tail in the input pair's well). Each row has substrate or n-well taps at its ends and between its groups, so that no diffusion is 20 um from a tap (LU.a, LU.b), and a substrate guard ring surrounds the rows, tied to every ground track that crosses it.
+OTA rows, from the bottom: the n-side switches and bias (MISCN); the output NMOS at both ends around the cascodes MCAP and MCAN as ABBA BAAB (CASN); the fold sinks MLP and MLN in two rows, ABBA and BAAB, a two-dimensional common centroid (FOLDA, FOLDB); the compensation capacitors CCP and CCN, p left and n right, next to the fold rows, bottom plate on the output, with the rppd resistors RCP and RCN (2 x 3.5 um) at the row's outer ends, each beside its capacitor's top plate tab (CCP's tab mirrored to its left) and nearest the folding node's trunk at that edge, so that the top plate nets rcp and rcn and the folding node's track in this channel stay short (COMP); the input pair, ABBA in its own n-well tied to tail with its own dummies and taps, between the two halves of the tail source (INPUT); the current sources MC4P and MC4N as ABBA with MC3P and MC3N at the ends (SRCP); the output PMOS at both ends around the p cascodes MKP and MKN as ABBA (OUTP); the class-AB coupling capacitors CABP and CABN (CAB) above the output rows; the p-side switches and bias (MISCP); the two rhigh resistors; CBC and CREF. The p half is left of the axis and the n half its mirror image. Matched groups have dummies of two fingers at their ends, every terminal on the rail (on tail in the input pair's well). Each row has substrate or n-well taps at its ends and between its groups, so that no diffusion is 20 um from a tap (LU.a, LU.b), and a substrate guard ring surrounds the rows, tied to every ground track that crosses it.
 
 CMFB rows: the NMOS switches, the PMOS switches, and the capacitors CSP, CRP, CATT, CRN and CSN, the outp side left and the outn side right.
 
-Magic writes the rhigh without EXTBlock and nSD, and in one of two GDS files of the same run with pSD only over its guard ring; `res_layers.py` draws all three 0.18 um around the resistor's poly, as in the kit's own cell (`doc/notes/layout-ota-cmfb.md`).
+Magic writes the rhigh without EXTBlock and nSD, and in one of two GDS files of the same run with pSD only over its guard ring; `res_layers.py` draws all three 0.18 um around the resistor's poly, as in the kit's own cell. Magic writes the rppd without EXTBlock; `res_layers.py` draws it as the kit's own rppd cell has it, over the body's SalBlock and 0.18 um around the whole poly, heads included (Rppd.d), with no nSD, and fills pSD over its guard ring as for the rhigh (`doc/notes/layout-ota-cmfb.md`).
 
 ## Core
 
@@ -69,32 +69,32 @@ Magic writes the rhigh without EXTBlock and nSD, and in one of two GDS files of 
 
 ## Results
 
-All figures are from the extracted layout (Magic, capacitance only), from `signoff run layout/leaves.toml` (SIGNOFF PASS) and `signoff extract layout/leaves.toml CELL` on this commit.
+Unless a paragraph says otherwise, the figures are from the layout of the present OTA (output NMOS 36 / 1.6 um, rppd resistors in series with Cc), from `signoff run layout/leaves.toml --only drc,lvs` and `--only pex` and from `signoff extract layout/leaves.toml CELL` (Magic, capacitance only) on this commit. The full run with the cap_ratio row (SIGNOFF PASS) was last made on the previous drawing of the OTA; the array has not changed since.
 
 | cell | DRC (KLayout, main and extra rules) | LVS | area, um2 | wiring, fF |
 |---|---|---|---|---|
 | cap_array | no violation | 32 devices and 13 ports match | 10004 | 224.0 |
 | mdac_switches | no violation | 118 devices and 47 ports match | 5944 | 1036.6 |
-| ota | no violation | 60 devices and 12 ports match | 25726 | 1401.7 |
+| ota | no violation | 62 devices and 12 ports match | 27613 | 1464.3 |
 | cmfb | no violation | 29 devices and 13 ports match | 4399 | 293.2 |
-| mdac_core | no violation | 239 devices and 37 ports match | 91017 | 3154.5 |
+| mdac_core | no violation | 241 devices and 37 ports match | 93889 | 3223.8 |
 
 Wiring capacitance of each summing node in the core (top plate, summing line, bus and gap lines and the OTA's input merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`):
 
 | bank, side | total, fF | to its own bottom plates, fF | to vss, vdd and vcms, fF | to other nets, fF |
 |---|---|---|---|---|
-| A, p | 92.68 | 8.44 (b1ap 4.21, b2ap 4.23) | 32.33 | 51.91 |
-| A, n | 80.82 | 8.44 (b1an 4.21, b2an 4.23) | 37.31 | 35.07 |
-| B, p | 92.61 | 8.43 (b1bp 4.21, b2bp 4.22) | 29.90 | 54.28 |
-| B, n | 80.76 | 8.43 (b1bn 4.21, b2bn 4.22) | 34.89 | 37.44 |
+| A, p | 93.68 | 8.44 (b1ap 4.21, b2ap 4.23) | 32.40 | 52.83 |
+| A, n | 81.66 | 8.44 (b1an 4.21, b2an 4.23) | 37.49 | 35.74 |
+| B, p | 93.61 | 8.43 (b1bp 4.21, b2bp 4.22) | 29.97 | 55.21 |
+| B, n | 81.60 | 8.43 (b1bn 4.21, b2bn 4.22) | 35.07 | 38.11 |
 
-The other nets are mostly the OTA's tail (9.1 fF on the p side, 5.9 fF on the n side, through the input pair's gate straps), the bias trunks that shield each input's trunk in the OTA (vbc 8.5 fF on each side, vcasp 8.4 fF on the p side), ibias (5.7 and 6.6 fF), the other bank's top plate (4.4 fF) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap); the two summing nodes couple 1.6 fF to each other (8.3 fF before the trunks were shielded). The p side carries 11.9 fF more than the n side, mostly inside the OTA, where the input track of the p-side summing node (the OTA's inn) couples more to tail and vcasp. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
+The other nets are mostly the OTA's tail (9.1 fF on the p side, 5.9 fF on the n side, through the input pair's gate straps), the bias trunks that shield each input's trunk in the OTA (vbc 8.7 and 8.8 fF, vcasp 8.6 fF on the p side), ibias (6.1 and 7.0 fF), the other bank's top plate (4.4 fF) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap); the two summing nodes couple 1.6 fF to each other (8.3 fF before the trunks were shielded). The p side carries 12.0 fF more than the n side, mostly inside the OTA, where the input track of the p-side summing node (the OTA's inn) couples more to tail and vcasp. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
 
-The outputs carry 168.7 fF (outp) and 145.9 fF (outn) of wiring in the core, 66.3 and 73.5 fF of it inside the OTA; outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes, which are the compensation nodes, carry 149.1 fF (fp) and 141.0 fF (fn), the first-stage outputs 98.7 fF (xp) and 105.3 fF (xn), 14.8 fF of it to the output on each side, the inputs 31.0 fF (inp) and 39.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
+The outputs carry 176.3 fF (outp) and 150.9 fF (outn) of wiring in the core, 72.2 and 77.7 fF of it inside the OTA (66.3 and 73.5 fF with the previous output NMOS of 27 / 1.2 um and no series resistors); outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 147.9 fF (fp) and 140.0 fF (fn) (149.1 and 141.0 fF before, when they held the top plates), the top plate nets between Cc and its resistor 9.9 fF each (rcp, rcn; 5.3 and 5.8 fF of it to vss, 2.9 and 2.4 fF to the output, 1.1 fF to each other across the two plates), the first-stage outputs 106.4 fF (xp) and 114.0 fF (xn) (98.7 and 105.3 fF before; the wider output NMOS's gate straps), 16.0 and 15.9 fF of it to the output, the inputs 31.8 fF (inp) and 40.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 
-The ota_loop and settling benches were run once per corner, one speed a run, outside the models configuration (`signoff sim` of scratch copies of it in `build/` that give the OTA, or the core, its layout; the CMFB and bias_gen from their schematics in the loop bench; `doc/notes/layout-ota-cmfb.md`). Phase margin, fast / low-power speed, degrees, extracted against the schematic's:
+The ota_loop and settling benches were run on the previous OTA (output NMOS 27 / 1.2 um, Cc straight onto the folding nodes), and have not been run on the present one; they were run once per corner, one speed a run, outside the models configuration (`signoff sim` of scratch copies of it in `build/` that give the OTA, or the core, its layout; the CMFB and bias_gen from their schematics in the loop bench; `doc/notes/layout-ota-cmfb.md`). Phase margin, fast / low-power speed, degrees, extracted against the schematic's:
 
 | corner | extracted OTA | schematic | settling error at 24 ns, extracted core, mV | schematic, mV |
 |---|---|---|---|---|
@@ -105,4 +105,4 @@ The ota_loop and settling benches were run once per corner, one speed a run, out
 
 The drawn OTA loses 3.3 to 4.7 degrees at fast speed and misses the 60 degree bound at typ, slow (by 0.03), slow_cold and fast; the settling error of the extracted core stays under 0.4 mV at every corner. The first-stage outputs' wiring (99 and 105 fF, mostly in the devices' own stripes) costs the most margin. Each loop run took 0.6 to 2.9 CPU-minutes and each settling run 2.6 to 3.4 CPU-minutes (about 3 on the schematic).
 
-Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics); a phase margin of 60 degrees on the extracted OTA; a compact core (the OTA is 125 x 205 um and the core 91017 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
+Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics); a phase margin of 60 degrees on the extracted OTA; the loop and settling benches on the present extracted OTA and core; a compact core (the OTA is 133 x 207 um and the core 93889 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).

@@ -57,3 +57,11 @@ In the first extraction of the reworked OTA (`signoff extract layout/leaves.toml
 Which wiring costs the phase margin: the ota_loop deck at typ, fast speed, run by hand on the first extraction with the wiring capacitors of some nets taken out: all (58.85 degrees), without those of xp and xn 61.10, of fp and fn 59.72, of outp and outn 59.25. The first-stage outputs cost the most. Neither a 1.1 um track pitch (the OTA 35 um taller) nor rows reordered so that the cascodes sit next to the output PMOS changed xp's 99 fF: most of it lies in the cascodes', the output NMOS's and the p cascodes' own stripes and straps (xp to vcas 16 fF, to fp 16 fF, to vss 20 fF), not in the tracks. The drawn OTA misses 60 degrees at fast speed at typ, slow, slow_cold and fast by up to 2.9 degrees; closing that is a change of the compensation in the schematic with these loads, not of the routing.
 
 With every sensitive trunk shielded, xp from outp too, the settling deck at slow_cold on the extracted core (`signoff sim` of a scratch configuration that gives the core its layout, the core's extraction covering the leaves and their wiring) gave 1.52 mV against 0.362 mV from the schematic and the 0.4 mV bound. Its inner nodes, saved in a run by hand: the residue crosses its final value at 21 ns, is 1.5 mV above it at 24 ns and 0.4 mV below at 40 ns, in step with the outputs' common mode, which rises from 0.54 to 0.645 V at 16 ns and falls back to 0.597 V at 30 ns; xp dips from 0.42 to 0.23 V while slewing, fp stays between 0.095 and 0.137 V, no node is pinned at a rail. Runs with the wiring capacitors of some nets taken out: without those of the OTA's fp, fn, xp and xn 0.43 mV; of outp and outn 0.91 mV; of the summing nodes and top plates 1.40 mV; with 22.8 fF added to outn, so that both outputs carry the same wiring, 1.53 mV (the outputs' imbalance is not the cause). With xp and xn beside outp and outn again (15 fF each), the same deck gives 0.355 mV at slow_cold and at most 0.242 mV at the other corners.
+
+## Output NMOS of 36 / 1.6 um and rppd resistors in series with Cc
+
+With the output NMOS MN2P and MN2N at 36 / 1.6 um in 12 fingers and the rppd resistors RCP and RCN (2 x 3.5 um) between the compensation capacitors' top plates (rcp, rcn) and the folding nodes, the previous placement table stopped `make layout` with "device RCP: 0 of 1 fingers placed": the row placer drew rhigh only, in rows of their own. The placer now takes the resistor's generator from its model (`sg13g2::rppd` or `sg13g2::rhigh`) and its guard ring's place from its width, and places a resistor in a capacitor row, standing on the plates' bottom line, with Metal5 tabs from its ends and its guard ring to the channel below. RCP and RCN sit at the outer ends of the COMP row, each beside its capacitor's top plate tab (CCP's tab and bottom plate tab mirrored, so that the row is symmetric about the axis) and next to the folding node's trunk at that edge. The output NMOS needed no change of the table; the OTA grew from 125 to 133 um in width.
+
+Drawn so, Magic's DRC passed, and so did KLayout's (Rppd.d only checks EXTBlock where there is some), but LVS found no rppd in the OTA or the core ("rppd: 0 in the layout, 2 in the schematic") and the two ends of each resistor joined through its poly: Magic writes the kit's rppd without EXTBlock (111/0), as it does the rhigh. `layout/res_layers.py` now adds EXTBlock to every rppd cell as the kit's own rppd cell has it, over the body's SalBlock and 0.18 um around the whole poly, heads included (Rppd.d), and no nSD, which would take the resistor out of the rppd rule set; it fills pSD over the guard ring as for the rhigh. `signoff run layout/leaves.toml --only drc,lvs` then passed: 62 devices in the OTA, 241 in the core.
+
+In the extraction (`signoff extract layout/leaves.toml ota`), fp and fn carry 147.9 and 140.0 fF (149.1 and 141.0 fF when they held the top plates, whose tab and track now belong to rcp and rcn), rcp and rcn 9.9 fF each, xp and xn 106.4 and 114.0 fF (98.7 and 105.3 fF; the wider output NMOS's gate straps), outp and outn 72.2 and 77.7 fF (66.3 and 73.5 fF; the output's track in the COMP channel now crosses its capacitor to reach the inner bottom plate tab). The loop and settling benches have not been run on this drawing.
