@@ -62,6 +62,6 @@ With every sensitive trunk shielded, xp from outp too, the settling deck at slow
 
 With the output NMOS MN2P and MN2N at 36 / 1.6 um in 12 fingers and the rppd resistors RCP and RCN (2 x 3.5 um) between the compensation capacitors' top plates (rcp, rcn) and the folding nodes, the previous placement table stopped `make layout` with "device RCP: 0 of 1 fingers placed": the row placer drew rhigh only, in rows of their own. The placer now takes the resistor's generator from its model (`sg13g2::rppd` or `sg13g2::rhigh`) and its guard ring's place from its width, and places a resistor in a capacitor row, standing on the plates' bottom line, with Metal5 tabs from its ends and its guard ring to the channel below. RCP and RCN sit at the outer ends of the COMP row, each beside its capacitor's top plate tab (CCP's tab and bottom plate tab mirrored, so that the row is symmetric about the axis) and next to the folding node's trunk at that edge. The output NMOS needed no change of the table; the OTA grew from 125 to 133 um in width.
 
-Drawn so, Magic's DRC passed, and so did KLayout's (Rppd.d only checks EXTBlock where there is some), but LVS found no rppd in the OTA or the core ("rppd: 0 in the layout, 2 in the schematic") and the two ends of each resistor joined through its poly: Magic writes the kit's rppd without EXTBlock (111/0), as it does the rhigh. `layout/res_layers.py` now adds EXTBlock to every rppd cell as the kit's own rppd cell has it, over the body's SalBlock and 0.18 um around the whole poly, heads included (Rppd.d), and no nSD, which would take the resistor out of the rppd rule set; it fills pSD over the guard ring as for the rhigh. `signoff run layout/leaves.toml --only drc,lvs` then passed: 62 devices in the OTA, 241 in the core.
+Drawn so, Magic's DRC passed, and so did KLayout's (Rppd.d only checks EXTBlock where there is some), but LVS found no rppd in the OTA or the core ("rppd: 0 in the layout, 2 in the schematic"): Magic writes the kit's rppd without EXTBlock (111/0), as it does the rhigh. `layout/res_layers.py` now adds EXTBlock to every rppd cell as the kit's own rppd cell has it, over the body's SalBlock and 0.18 um around the whole poly, heads included (Rppd.d), and no nSD, which would take the resistor out of the rppd rule set; it fills pSD over the guard ring as for the rhigh. `signoff run layout/leaves.toml --only drc,lvs` then passed: 62 devices in the OTA, 241 in the core.
 
 In the extraction (`signoff extract layout/leaves.toml ota`), fp and fn carry 147.9 and 140.0 fF (149.1 and 141.0 fF when they held the top plates, whose tab and track now belong to rcp and rcn), rcp and rcn 9.9 fF each, xp and xn 106.4 and 114.0 fF (98.7 and 105.3 fF; the wider output NMOS's gate straps), outp and outn 72.2 and 77.7 fF (66.3 and 73.5 fF; the output's track in the COMP channel now crosses its capacitor to reach the inner bottom plate tab). The loop and settling benches have not been run on this drawing.
