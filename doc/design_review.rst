@@ -50,7 +50,7 @@ The plan was read against the specification by reviewers who took no part in it.
    * - 8
      - A fixed nulling resistor set to 1/gm2 at fast speed: at low power the 4:1 bias step moves the zero into the right half-plane and the phase margin falls to 25 to 54 degrees.
      - serious
-     - The nulling device is a triode transistor biased from the speed-scaled current. Cc of 1.5 pF keeps the OTA noise line in the budget.
+     - The nulling device was a triode transistor biased from the speed-scaled current. It has since been replaced (row 20): Cc goes into the fold nodes, which has no right-half-plane zero to null at either speed.
      - ota_loop bench at both speeds and every corner; model sndr with noise from .noise (not built yet)
    * - 9
      - An input at +Vref reconstructs to 1024.06 and wraps to code 0.
@@ -90,8 +90,8 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 13
      - Slow_cold, 300 mV step: the first-stage output falls to 0.05 V for 25 to 30 ns, because each folding branch carries 20 µA against 110 µA per input device, and the output rises on the fixed PMOS current. The residue misses by 64 mV.
      - serious
-     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Slow_cold now gives 3.2 mV, still above 0.4 mV.
-     - settling bench at every corner; residue_settling pending at slow and slow_cold
+     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Cc (1.05 pF with 450 Ω in series) now goes from each output into its fold node instead of the first-stage output, and the output NMOS is 36/1.6 µm. The settling bench gives 0.053 / 0.089 / 0.347 / 0.003 mV at typ / slow / slow_cold / fast.
+     - settling bench at every corner
    * - 14
      - The beta multiplier gives 5.6 µA at slow_cold against 10.7 µA at typ, so every slewing current halves.
      - serious
@@ -110,13 +110,13 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 17
      - The wake figure relies on CMFB charge held through power-down, which leakage removes in a long sleep.
      - serious
-     - The CMFB ties the outputs to vocm and ``ctrl`` to refn while ``pd`` is high, so the state at release is the same after any sleep.
+     - The CMFB ties the outputs to vocm and ``ctrl`` to refn while ``pd`` is high, so the state at release is the same after any sleep. The wake bench starts from the supply ramp and ends 55 cycles after release, three conversions. At slow_cold its three codes with ideal words read 698, 700 and 708, so wake_time misses there (1415.3 ns) and is on the pending list.
      - wake bench from the supply ramp at every corner
    * - 18
      - Whole-circuit benches drive ``clk`` from an ideal pulse.
      - minor
-     - Not done yet. The bench clock is to be fed through 50 Ω with its real edge.
-     - pending list (whole_circuit_benches)
+     - Every whole-circuit and stage bench (convert, convert_corners, wake, settling, late_word) drives ``clk`` from a 0.2 ns-edge source through 50 Ω.
+     - the benches named
    * - 19
      - At slow_cold the stage gives 307.8 mV where typ gives 299.5 mV for the same input.
      - minor
@@ -125,13 +125,13 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 20
      - The residue overshoots its final value by about 15% early in phase 2 at typ.
      - serious
-     - Cc is 0.8 pF with a larger nulling resistance. The overshoot is now about 10% at slow and slow_cold and rings down within the phase. It is what remains of row 13.
-     - settling bench with saved nodes
+     - The triode nulling device could not follow 1/gm2 at slow_cold, because its bias stack needs 1.03 V of the 1.08 V supply. Cc now goes into the fold nodes (no right-half-plane zero, no nulling device), with 450 Ω in series for the fast corner. At slow_cold the step slews for about 10 ns and then settles with a time constant of about 4.6 ns, without the ring.
+     - settling bench with saved nodes at slow_cold; ota_loop at every corner, both speeds
    * - 21
      - CI takes 460 CPU-minutes and 85 minutes on 8 cores.
      - serious
-     - Not met yet. The levers (phase_gen edges and transistor count, simulator settings, idle cycles) are still open.
-     - pending list (ci_time)
+     - The wake bench ends 55 cycles after release instead of 90, and each non-overlap delay of phase_gen is one long-channel inverter. A whole-circuit cycle still costs about 12 CPU-seconds (about 250 of its 280 time points fall within 3 ns of the clock edges); reltol 2e-3 and 5e-3 cut it by 21 and 43% but move the first residue by up to 125 µV against a run at 1e-4, and trtol and itl4 change nothing (``doc/notes/whole-circuit-run-time.md``). CI stays above 170 CPU-minutes.
+     - pending list (ci_time, whole_circuit_tolerance)
    * - 22
      - The OTA benches load each output with about 1.45 pF, the stage with about 1.8 pF.
      - serious
@@ -140,8 +140,8 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 23
      - Two calibration inputs 0.2 mV apart around the −Vref/4 threshold give codes 382 and 384.
      - serious
-     - Not done yet. The convert benches are to get levels that straddle both thresholds.
-     - pending list (whole_circuit_benches)
+     - Not reproduced: at typ the first decision's thresholds sit at ±75.10 to ±75.15 mV, so the ±75.0 ± 0.1 mV pair did not straddle them on this design, and with the calibration words of these runs the step across either threshold is 0.2 LSB or less (``doc/notes/convert-threshold-straddle.md``). The convert bench now takes a pair 0.2 mV apart across each measured threshold, and convert_corners the outer level of each pair.
+     - convert and convert_corners
    * - 24
      - ota_gain, ota_loop and cmfb_loop find their operating point through ngspice's transient fallback, up to 86 times a run at slow_cold.
      - serious
@@ -150,5 +150,5 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 25
      - Crossed corners (slow process at 1.08 V and 85 C with bcs passives; fast at 1.08 V and 85 C; fast at 1.32 V and −40 C with wcs passives; typical at 1.32 V and 85 C).
      - minor
-     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. The reworked OTA misses the phase margin at the typical process, 1.32 V and 85 C (59.8 degrees) and the settling row at 1.08 V and 85 C (0.52 and 0.64 mV), the same fault as at the slow corners. The CMFB loop and the whole circuit have not been run at the crossings.
-     - benches/crossed, one run each outside CI
+     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. The OTA compensated into its fold nodes meets every row at X1 and X3; at X2 its gain is 60.1 dB and its phase margin 57.4 degrees, and at X4 its phase margin is 58.2 degrees at fast speed. The CMFB loop meets its row at every crossing. The whole circuit has not been run at the crossings.
+     - benches/crossed, one run each outside CI; pending list (crossed_corners)

@@ -21,7 +21,7 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 | cell | view | contents |
 |---|---|---|
-| ota | xschem | two-stage Miller OTA, PMOS input pair into a folded cascode, class-AB output driven through a capacitor refreshed in phase 1, triode nulling device |
+| ota | xschem | two-stage OTA, PMOS input pair into a folded cascode, class-AB output driven through a capacitor refreshed in phase 1, compensation capacitors (with a series resistor) from each output into its fold node |
 | cmfb | xschem | switched-capacitor common-mode feedback, outputs and control tied to the references in power-down |
 | bias_gen | xschem | beta multiplier with start-up and power-down, speed-scaled bias, summing-node common mode vcms from a flipped-voltage follower |
 | cap_array | xschem | banks A and B, C1 and C2 of 500 fF per side, four 125 fF cap_cmim units each |
@@ -35,28 +35,36 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 ## Results
 
-The OTA, the CMFB and the vcms driver were reworked for slewing at slow_cold (see `doc/notes/` and rows 13 to 25 of `doc/design_review.rst`). Every figure below is from the schematic (leaf cells with estimated wire loads). Nothing of the core is extracted yet, so no figure comes from an extracted layout, and the model is not built yet. The block rows were taken with `signoff sim` of each bench at every corner on the committed schematics, and the clean-clone run gave the same figures. The whole-circuit rows come from the clean-clone `.ci/run` of the same design that the run-time section describes.
+The OTA was reworked again for the slow corners: its compensation capacitors now run from each output into its fold node, with 450 Ω in series, instead of through a triode nulling device into the first-stage output, and the fold sinks and the output NMOS are longer (`doc/notes/ota-settling-attempts.md`, rows 13 to 25 of `doc/design_review.rst`). Every figure in the table is from the schematic (leaf cells with estimated wire loads); none comes from an extracted layout, and the model is not built yet. The block rows are from `signoff sim` of each bench at every corner on the committed schematics (run folders outside the repository, 20 December). The whole-circuit rows (wake, ten levels, supply power, four levels) are from `signoff sim` of those benches at each corner on the same commit, run before the clean-clone `.ci/run` that the run-time section describes.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| OTA DC gain, fast / low power (dB) | ≥ 66 | 70.0 / 70.1 | 66.3 / 66.8 | 72.6 / 71.2 | 72.9 / 73.5 | met, 0.3 dB of margin at slow |
-| OTA phase margin, fast / low power (deg) | ≥ 60 | 70.5 / 74.5 | 79.3 / 76.3 | 37.8 / 96.8 | 65.2 / 66.7 | missed at slow_cold, fast speed |
-| CMFB phase margin, fast / low power (deg) | ≥ 45 | 51.7 / 57.4 | 65.8 / 60.6 | 63.8 / 76.2 | 47.3 / 54.5 | met |
-| residue settling at 24 ns (mV) | ≤ 0.4 | 0.111 | 1.44 | 3.20 | 0.059 | missed at slow and slow_cold |
-| bias start-up (ns) | ≤ 300 | 15.9 | 18.8 | 75.7 | 12.9 | met |
-| release to first valid conversion (ns) | ≤ 500 | 415.1 | 415.3 | 415.3 | 415.0 | met |
+| OTA DC gain, fast / low power (dB) | ≥ 66 | 72.8 / 69.7 | 69.0 / 66.7 | 73.7 / 69.9 | 75.3 / 72.1 | met, 0.7 dB of margin at slow, low power |
+| OTA phase margin, fast / low power (deg) | ≥ 60 | 64.4 / 64.3 | 66.7 / 66.1 | 67.6 / 72.2 | 61.8 / 62.4 | met |
+| CMFB phase margin, fast / low power (deg) | ≥ 45 | 55.4 / 55.9 | 56.6 / 60.2 | 62.5 / 64.9 | 52.9 / 51.8 | met |
+| residue settling at 24 ns (mV) | ≤ 0.4 | 0.053 | 0.089 | 0.347 | 0.003 | met, 13% of margin at slow_cold |
+| bias start-up (ns) | ≤ 300 | 15.9 | 18.8 | 18.0 | 12.9 | met |
+| release to first valid conversion (ns) | ≤ 500 | 415.1 | 415.3 | 1415.3 | 415.0 | missed at slow_cold |
 | comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | met (comparator unchanged, figures from the crossed-corner runs) |
-| ten levels after calibration, whole circuit (LSB) | ≤ 2 | not read | | | | not read before this was written; met in the first cut (0.60) |
-| supply power while converting (mW) | ≤ 2.8 | not read | | | | not read before this was written; the OTA takes 1.05 mW and its bias 0.14 mW in ota_gain |
-| four levels after calibration, whole circuit (LSB) | ≤ 2 | 1.30 | 2.30 | 7.40 | not read | missed at slow and slow_cold; fast not read before this was written |
-| residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 0.5 | 3.7 | 11 | 0.5 | project row, met |
-| residue offset, mean ± 3σ of 30 samples at typ (mV) | ± 15 | −17.2 / +17.8 | | | | project row, missed |
+| ten levels after calibration, whole circuit (LSB) | ≤ 2 | 0.616 | | | | met; the straddling pairs at ±75.02 / ±75.22 mV give −0.62 / +0.04 and −0.04 / +0.62 LSB |
+| supply power while converting (mW) | ≤ 2.8 | 1.19 | | | | met |
+| four levels after calibration, whole circuit (LSB) | ≤ 2 | 0.616 | 0.696 | 5.384 | 1.304 | missed at slow_cold |
+| residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 0.5 | 1.8 | 8.5 | 0.8 | project row, met |
+| residue offset, mean ± 3σ of 30 samples at typ (mV) | ± 15 | −13.2 / +13.3 | | | | project row, met |
 | SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
 | model agreement with the transistors (mV) | ≤ 0.6 | | | | | model not built |
 
-The OTA output common mode at the CMFB balance lies between 0.588 and 0.610 V at every corner and both speeds (ota_gain). At slow_cold and fast speed the nulling device's resistance rises more than 1/gm2, so the loop zero falls to about 15 MHz and the loop crosses at 180 MHz. The first cut's figure there (92.8 degrees) came from an operating point that ngspice found only through its transient fallback. The OTA benches now set a 1 TΩ shunt on every node, which gives the inner plates of the switched capacitors a DC level, and their operating points converge as DC solutions. The planted fault (the OTA's Miller capacitors at a quarter of their area) takes the phase margin to 36.7 degrees at typ in a run of the ota_loop deck with the patched OTA. The faults check of the clean-clone run was not reached before this page was written. `signoff/pending` lists every row that is not met, with its reason.
+The OTA output common mode at the CMFB balance lies between 0.585 and 0.608 V at every corner and both speeds (ota_gain). The nulling device of the previous OTA could not follow 1/gm2 at slow_cold, because its bias stack needs 1.03 V of the 1.08 V supply; with Cc into the fold nodes there is no right-half-plane zero to null. The OTA benches set a 1 TΩ shunt on every node, so the inner plates of the switched capacitors have a DC level and the operating points converge as DC solutions. The planted fault (the compensation capacitors at a quarter of their area) takes the phase margin to 29.0 / 24.7 degrees at typ in `signoff sim` of the ota_loop deck on a patched copy. `signoff/pending` lists every row that is not met, with its reason.
 
-bias_gen, the comparator, the bootstrapped switch and phase_gen were also run once each at four crossed corners outside CI (`benches/crossed/`, `doc/notes/crossed-corners.md`), and meet their rows there. The reworked OTA misses its phase margin at the typical process, 1.32 V and 85 C (59.8 degrees) and the settling row at 1.08 V and 85 C with either passive corner (0.52 and 0.64 mV). The CMFB loop and the whole circuit have not been run at the crossings.
+The wake bench converts a steady input at 0.37 Vref with ideal words. At slow_cold its three conversions after release read 698, 700 and 708, so only the third is within 1 LSB of the last; the first residue of that input (about −78 mV) sits a few millivolts from the −Vref/4 threshold, where a decision that flips moves an uncalibrated code by several LSB. The four-level run at slow_cold misses at the levels next to the first decision's thresholds (+5.38 LSB at −75.22 mV and −3.38 LSB at +75.22 mV, against 0.30 and 1.30 LSB at the full-scale ends), so the calibration words at slow_cold do not join the two sides of each threshold; the cause is not traced yet. At typ the thresholds of the first decision lie at ±75.10 to ±75.15 mV, and the finding of a 1.83 LSB step across −Vref/4 was not reproduced on this design (`doc/notes/convert-threshold-straddle.md`).
+
+bias_gen, the comparator, the bootstrapped switch and phase_gen were run once each at four crossed corners outside CI (`benches/crossed/`, `doc/notes/crossed-corners.md`), and meet their rows there. The present OTA meets every row at X1 (slow process, 1.08 V, 85 C, bcs passives) and X3 (fast process, 1.32 V, −40 C, wcs passives). At X2 (fast process, 1.08 V, 85 C) its gain is 60.1 dB and its phase margin 57.4 degrees, and at X4 (typical process, 1.32 V, 85 C) its phase margin at fast speed is 58.2 degrees; these are on the pending list. The CMFB loop meets its row at every crossing (45.1 degrees at X2). The whole circuit has not been run at the crossings.
+
+### Drawn core
+
+![MDAC core layout](doc/layout_mdac_core.png)
+
+The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn in Magic Tcl (`make layout`, `layout/README.md`) and pass the kit's KLayout DRC and the LVS of `signoff run layout/leaves.toml --only drc,lvs` on the present schematics (OTA 62 devices, core 241). That configuration stays outside `signoff/`, and the core is not yet a drawn cell of the models configuration, so every bench above still simulates the schematic. On the extraction of the OTA as it was before its series resistors and longer output NMOS (scratch configuration, capacitance only), ota_loop gave 58.6 / 61.6, 59.97 / 63.1, 58.8 / 68.3 and 57.1 / 60.4 degrees at typ, slow, slow_cold and fast, so the fast-speed margin misses by up to 2.9 degrees, mostly from about 100 fF of wiring on each first-stage output against 5 fF estimated; the settling bench on the extracted core gave 0.076, 0.242, 0.355 and 0.078 mV. A whole-circuit clock cycle on the extracted core costs 18.9 CPU-seconds against 9.4 on the schematic (`doc/notes/whole-circuit-run-time.md`).
 
 ## Benches
 
@@ -66,28 +74,26 @@ bias_gen, the comparator, the bootstrapped switch and phase_gen were also run on
 | ota_loop | differential loop gain and phase margin in the amplifying-phase network with the stage's loads | 4 × 2 | about 1 CPU-minute |
 | cmfb_loop | common-mode loop gain and phase margin through the switched CMFB | 4 × 2 | about 1 CPU-minute |
 | ota_offset | residue offset at mid-scale under mismatch | typ, 30 samples | about 5 CPU-seconds a sample |
-| settling | residue error 24 ns into the amplifying phase after a full-scale step, core with phase_gen and sub-ADC | 4 | about 3 CPU-minutes |
+| settling | residue error 24 ns into the amplifying phase after a full-scale step, core with phase_gen and sub-ADC, clock through 50 Ω | 4 | about 3 CPU-minutes |
 | bias_startup | bias start-up after the supply ramp and after power-down, inside a stated current window | 4 | about 1.5 CPU-minutes |
 | comp_offset | comparator threshold error in its stage under mismatch | 4 × 30 samples | 7 to 9 CPU-minutes a corner |
-| late_word | first residue with the control word 0.2 ns and 10 ns after the edge | 4 | about 3 CPU-minutes |
-| wake | whole circuit from the supply ramp, ideal words, release to the first valid conversion | 4 | about 26 CPU-minutes |
-| convert | whole circuit, one calibration pass, ten levels, supply power | typ | about 85 CPU-minutes |
-| convert_corners | whole circuit, one calibration pass, four levels | 4 | about 70 CPU-minutes |
-| benches/crossed (outside CI) | bias_gen, comparator, bootstrapped switch and phase_gen at the crossed corners | 4 crossings | 1 to 9 CPU-minutes each |
-| layout/leaves.toml (outside CI) | DRC, LVS and C1 to C2 ratio of the drawn capacitor array and switches | 4 | under 1 CPU-minute |
+| late_word | first residue with the control word 0.2 ns and 10 ns after the edge, clock through 50 Ω | 4 | about 3 CPU-minutes |
+| wake | whole circuit from the supply ramp, ideal words, clock through 50 Ω, release to the first valid conversion, three conversions (55 cycles after release, 3.06 µs) | 4 | about 12 CPU-minutes |
+| convert | whole circuit, clock through 50 Ω, one calibration pass, ten levels: the full-scale ends and a pair 0.2 mV apart across each first-decision threshold (±75.025 and ±75.225 mV), supply power | typ | about 60 CPU-minutes |
+| convert_corners | whole circuit, clock through 50 Ω, one calibration pass, four levels: the full-scale ends and the outer level of each threshold pair (±75.225 mV) | 4 | 43 to 47 CPU-minutes |
+| benches/crossed (outside CI) | bias_gen, comparator, bootstrapped switch, phase_gen (phase_order on its real loads), and the OTA and CMFB benches (ota_gain, ota_loop, cmfb_loop, settling) at the crossed corners | 4 crossings | 1 to 9 CPU-minutes each |
+| layout/leaves.toml (outside CI) | DRC, LVS and C1 to C2 ratio of the drawn capacitor array, switches, OTA and CMFB, and DRC and LVS of the MDAC core against its netlist | 4 | about 1.2 CPU-minutes (40 s wall) |
 
 ### Run time
 
-The clean-clone `.ci/run` of commit a9e56e5 (a fresh `git clone`, `CI=true`, an empty HOME, on this 8-core machine, with other work on the machine for part of the time) started at 08:23. Its build, the three Icarus logic runs and the 16 Python tests passed within 4 minutes. The block benches finished within the first 10 minutes, and the wake runs took about 26 minutes of CPU each. The convert run and the four convert_corners runs were still going when this page was written, about 75 minutes in, so the whole run's verdict and total are not given here. From the CPU time of its processes the whole run costs about 500 CPU-minutes (about 105 for wake, 85 for convert, 280 for convert_corners and 30 for the rest), against the 200 CPU-minute budget of the plan, which keeps `ci_time` on the pending list.
+The whole-circuit runs of the results table were timed from the CPU time of their ngspice processes, one thread each, on this 8-core machine shared with other runs: convert_corners took 42.8 to 46.9 CPU-minutes a corner and convert about 59; the wake bench, trimmed to 55 cycles after release, took about 11 CPU-minutes a corner (669 s at typ in a separate run). A whole-circuit clock cycle still costs about 12 CPU-seconds, because about 250 of its 280 time points fall within 3 ns of the clock edges (`doc/notes/whole-circuit-run-time.md`). With the block benches (about 90 CPU-minutes, comp_offset's 120 samples the largest part) the whole of CI costs about 375 CPU-minutes, against the 170 that the plan leaves it, which keeps `ci_time` on the pending list. The clean-clone `.ci/run` of this commit is reported with the work it landed with.
 
 | run | CPU time, min |
 |---|---|
-| convert (ten levels, 15.8 µs) | about 85 |
-| convert_corners (four levels, 12.8 µs), each corner | about 70 |
-| wake (4.8 µs), each corner | about 26 |
+| convert (ten levels, 15.8 µs) | about 59 |
+| convert_corners (four levels, 12.8 µs), each corner | 43 to 47 |
+| wake (3.06 µs), each corner | about 11 |
 | settling (0.7 µs), each corner | about 3 |
-
-The time goes into the PSP model, which is evaluated for every one of the about 700 transistors at every iteration, and into the 250 to 300 time points that each clock cycle needs around its edges.
 
 ## Using the project
 
@@ -98,7 +104,7 @@ You need the tools of the machine image: xschem, ngspice 45 with d_cosim, Verila
 | `make typ` | builds the netlists and the logic, then converts ten levels on the whole transistor circuit at the typical corner and prints each code against the ideal |
 | `make check` | the test command: builds everything from source, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make wake MODE=fast` | prints the release-to-valid time of the whole circuit (`CORNER=` picks the corner) |
-| `make layout` | draws the capacitor array, the switches and the core frame in Magic into `build/layout/` |
+| `make layout` | draws the capacitor array, the switches, the OTA and the CMFB (sizes read from their netlists) and the MDAC core in Magic into `build/layout/` |
 
 `.ci/run` installs the Debian and Python packages and runs `make check`.
 
@@ -122,6 +128,6 @@ You need the tools of the machine image: xschem, ngspice 45 with d_cosim, Verila
 
 Every leaf cell is an xschem schematic netlisted by `make netlist`. Every MOS takes its junction areas and perimeters from the kit's subcircuit, which computes them from w and ng. Long nets carry estimated wire loads (the kit's `cparasitic`) until the core is drawn. The benches in `benches/` are plain ngspice decks that `signoff` runs at the corners of `signoff/flowcal_adc.limits.toml`. Whole-circuit benches run the logic through d_cosim with Verilator, with the bridges at the kit flip-flops' clock-to-output of about 0.2 ns.
 
-The capacitor array and the switches are drawn in Magic Tcl (`make layout`, `layout/README.md`). They pass the kit's KLayout DRC and LVS in the configuration `layout/leaves.toml`, which stays outside `signoff/` until the whole core is drawn. The OTA and CMFB are not drawn yet, so every bench still simulates the schematic.
+The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn in Magic Tcl (`make layout`, `layout/README.md`) and pass the kit's KLayout DRC and LVS in `layout/leaves.toml`, which stays outside `signoff/` until the core runs as a drawn cell of the models configuration. Every bench still simulates the schematic.
 
 The plan's review is in `doc/design_review.rst`, and each design failure met while building is in `doc/notes/`.

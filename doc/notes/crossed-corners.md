@@ -72,3 +72,16 @@ The reworked OTA was run once at the crossings with ota_loop and settling, throu
 | settling error at 24 ns (mV, row ≤ 0.4) | 0.517 | 0.637 | 0.229 | 0.012 |
 
 X4 (typical process at 1.32 V and 85 C) misses the phase margin by 0.2 degree, and X1 and X2 (85 C at 1.08 V) miss the settling row. They belong to the same fault as the slow corners of the locked set: the triode nulling device does not track 1/gm2 over temperature and supply, and the loop rings after slewing. The CMFB loop and the whole circuit were not run at the crossings.
+
+## OTA compensated into its fold nodes
+
+The OTA with Cc into the fold nodes, 450 Ω in series and the 36/1.6 µm output NMOS was run once at each crossing with ota_gain, ota_loop, cmfb_loop and settling (`signoff sim benches/crossed/crossed.toml BENCH --corner X`, schematic, the benches and rows of the project added to the scratch configuration).
+
+| figure | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| ota_gain least gain, fast / low power (dB, row ≥ 66) | 68.0 / 67.5 | **60.1 / 61.0** | 75.2 / 71.6 | 67.5 / 67.5 |
+| ota_loop phase margin, fast / low power (deg, row ≥ 60) | 61.5 / 61.2 | **57.4 / 59.6** | 68.3 / 68.2 | **58.2** / 60.5 |
+| cmfb_loop phase margin, fast / low power (deg, row ≥ 45) | 47.0 / 53.7 | 45.1 / 53.1 | 60.6 / 58.9 | 51.7 / 55.6 |
+| settling error at 24 ns (mV, row ≤ 0.4) | 0.160 | 0.367 | 0.006 | 0.199 |
+
+X1 and X3 meet every row. X2 (fast process at 1.08 V and 85 C) misses the gain row by 6 dB and the phase margin by 2.6 degrees; X4 (typical process at 1.32 V and 85 C) misses the phase margin at fast speed by 1.8 degrees. The CMFB margin is 0.1 degree above its row at X2. The operating points at X2 were not read yet; the low gain at a fast, hot, low-supply crossing points at headroom in the fold branch (fold node against the first-stage output) rather than at current. These misses are on the pending list. The whole circuit was not run at the crossings.
