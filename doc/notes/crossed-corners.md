@@ -84,4 +84,4 @@ The OTA with Cc into the fold nodes, 450 Ω in series and the 36/1.6 µm output 
 | cmfb_loop phase margin, fast / low power (deg, row ≥ 45) | 47.0 / 53.7 | 45.1 / 53.1 | 60.6 / 58.9 | 51.7 / 55.6 |
 | settling error at 24 ns (mV, row ≤ 0.4) | 0.160 | 0.367 | 0.006 | 0.199 |
 
-X1 and X3 meet every row. X2 (fast process at 1.08 V and 85 C) misses the gain row by 6 dB and the phase margin by 2.6 degrees; X4 (typical process at 1.32 V and 85 C) misses the phase margin at fast speed by 1.8 degrees. The CMFB margin is 0.1 degree above its row at X2. The operating points at X2 were not read yet; the low gain at a fast, hot, low-supply crossing points at headroom in the fold branch (fold node against the first-stage output) rather than at current. These misses are on the pending list. The whole circuit was not run at the crossings.
+X1 and X3 meet every row. X2 (fast process at 1.08 V and 85 C) misses the gain row by 6 dB and the phase margin by 2.6 degrees; X4 (typical process at 1.32 V and 85 C) misses the phase margin at fast speed by 1.8 degrees. The CMFB margin is 0.1 degree above its row at X2. An operating-point table of the ota_gain deck at X2, fast speed (run by hand from the deck that `signoff sim` wrote) shows the cause: the first-stage output sits at 0.351 V, the gate-source voltage of the output NMOS at a fast, hot corner, while the cascode bias puts the fold node at 0.246 V, so the NMOS fold cascode MCAP has 0.105 V across it against a saturation voltage of 0.166 V and sits in triode (gds 555 µS against 44 µS at slow). A cascode bias that follows the output NMOS's gate-source voltage (a replica of the output device in the vcas diode) would keep MCAP saturated at every corner; it was not tried yet. These misses are on the pending list. The whole circuit was not run at the crossings.
