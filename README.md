@@ -54,7 +54,7 @@ The OTA was reworked again for the slow corners: its compensation capacitors now
 | SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
 | model agreement with the transistors (mV) | ≤ 0.6 | | | | | model not built |
 
-The OTA output common mode at the CMFB balance lies between 0.585 and 0.608 V at every corner and both speeds (ota_gain). The nulling device of the previous OTA could not follow 1/gm2 at slow_cold, because its bias stack needs 1.03 V of the 1.08 V supply; with Cc into the fold nodes there is no right-half-plane zero to null. The OTA benches set a 1 TΩ shunt on every node, so the inner plates of the switched capacitors have a DC level and the operating points converge as DC solutions. The planted fault (the compensation capacitors at a quarter of their area) takes the phase margin to 29.0 / 24.7 degrees at typ in `signoff sim` of the ota_loop deck on a patched copy. `signoff/pending` lists every row that is not met, with its reason.
+The OTA output common mode at the CMFB balance lies between 0.585 and 0.608 V at every corner and both speeds (ota_gain). The nulling device of the previous OTA could not follow 1/gm2 at slow_cold, because its bias stack needs 1.03 V of the 1.08 V supply; with Cc into the fold nodes there is no right-half-plane zero to null. The OTA benches set a 1 TΩ shunt on every node, so the inner plates of the switched capacitors have a DC level and the operating points converge as DC solutions, except in cmfb_loop at typ, fast speed, where two of the operating points of the control-voltage bisection converged only through ngspice's transient fallback in the clean-clone run (every ota_gain and ota_loop run converged as a DC solution). The planted fault (the compensation capacitors at a quarter of their area) takes the phase margin to 29.0 / 24.7 degrees at typ in `signoff sim` of the ota_loop deck on a patched copy. `signoff/pending` lists every row that is not met, with its reason.
 
 The wake bench converts a steady input at 0.37 Vref with ideal words. At slow_cold its three conversions after release read 698, 700 and 708, so only the third is within 1 LSB of the last; the first residue of that input (about −78 mV) sits a few millivolts from the −Vref/4 threshold, where a decision that flips moves an uncalibrated code by several LSB. The four-level run at slow_cold misses at the levels next to the first decision's thresholds (+5.38 LSB at −75.22 mV and −3.38 LSB at +75.22 mV, against 0.30 and 1.30 LSB at the full-scale ends), so the calibration words at slow_cold do not join the two sides of each threshold; the cause is not traced yet. At typ the thresholds of the first decision lie at ±75.10 to ±75.15 mV, and the finding of a 1.83 LSB step across −Vref/4 was not reproduced on this design (`doc/notes/convert-threshold-straddle.md`).
 
@@ -86,7 +86,7 @@ The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn
 
 ### Run time
 
-The whole-circuit runs of the results table were timed from the CPU time of their ngspice processes, one thread each, on this 8-core machine shared with other runs: convert_corners took 42.8 to 46.9 CPU-minutes a corner and convert about 59; the wake bench, trimmed to 55 cycles after release, took about 11 CPU-minutes a corner (669 s at typ in a separate run). A whole-circuit clock cycle still costs about 12 CPU-seconds, because about 250 of its 280 time points fall within 3 ns of the clock edges (`doc/notes/whole-circuit-run-time.md`). With the block benches (about 90 CPU-minutes, comp_offset's 120 samples the largest part) the whole of CI costs about 375 CPU-minutes, against the 170 that the plan leaves it, which keeps `ci_time` on the pending list. The clean-clone `.ci/run` of this commit is reported with the work it landed with.
+The whole-circuit runs of the results table were timed from the CPU time of their ngspice processes, one thread each, on this 8-core machine shared with other runs: convert_corners took 42.8 to 46.9 CPU-minutes a corner and convert about 59; the wake bench, trimmed to 55 cycles after release, took about 11 CPU-minutes a corner (669 s at typ in a separate run). A whole-circuit clock cycle still costs about 12 CPU-seconds, because about 250 of its 280 time points fall within 3 ns of the clock edges (`doc/notes/whole-circuit-run-time.md`). With the block benches (about 90 CPU-minutes, comp_offset's 120 samples the largest part) the whole of CI costs about 350 CPU-minutes, against the 170 that the plan leaves it, which keeps `ci_time` on the pending list. The clean-clone `.ci/run` of commit a0b07f7 (a fresh `git clone`, `CI=true`, an empty HOME, on this 8-core machine with nothing else running) passed: the tests and logic runs passed, and `signoff run` ended SIGNOFF OPEN with every failing item on the pending list and the planted fault caught. It took 70 minutes and 349 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time`), of which the spec benches took 4076 s of wall time and the faults check 67 s.
 
 | run | CPU time, min |
 |---|---|
