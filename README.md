@@ -35,7 +35,7 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 ## Results
 
-The OTA was reworked again for the slow corners: its compensation capacitors now run from each output into its fold node, with 450 Ω in series, instead of through a triode nulling device into the first-stage output, and the fold sinks and the output NMOS are longer (`doc/notes/ota-settling-attempts.md`, rows 13 to 25 of `doc/design_review.rst`). Every figure in the table is from the schematic (leaf cells with estimated wire loads); none comes from an extracted layout, and the model is not built yet. The block rows are from `signoff sim` of each bench at every corner on the committed schematics (run folders outside the repository, 20 December). The whole-circuit rows (wake, ten levels, supply power, four levels) are from `signoff sim` of those benches at each corner on the same commit, run before the clean-clone `.ci/run` that the run-time section describes.
+The OTA was reworked again for the slow corners: its compensation capacitors now run from each output into its fold node, with 450 Ω in series, instead of through a triode nulling device into the first-stage output, and the fold sinks and the output NMOS are longer (`doc/notes/ota-settling-attempts.md`, rows 13 to 25 of `doc/design_review.rst`). Every figure in the table is from the schematic (leaf cells with estimated wire loads); none comes from an extracted layout, and the model is not built yet. The block rows are from `signoff sim` of each bench at every corner on the committed schematics (run folders outside the repository, 20 December). The whole-circuit rows (wake, ten levels, supply power, four levels) are from `signoff sim` of those benches at each corner on the same commit, run before the clean-clone `.ci/run` that the run-time section describes; that run gave the same figures for every row.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The OTA was reworked again for the slow corners: its compensation capacitors now
 | residue settling at 24 ns (mV) | ≤ 0.4 | 0.053 | 0.089 | 0.347 | 0.003 | met, 13% of margin at slow_cold |
 | bias start-up (ns) | ≤ 300 | 15.9 | 18.8 | 18.0 | 12.9 | met |
 | release to first valid conversion (ns) | ≤ 500 | 415.1 | 415.3 | 1415.3 | 415.0 | missed at slow_cold |
-| comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | met (comparator unchanged, figures from the crossed-corner runs) |
+| comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | met (comparator unchanged; the clean-clone run gave the same figures) |
 | ten levels after calibration, whole circuit (LSB) | ≤ 2 | 0.616 | | | | met; the straddling pairs at ±75.02 / ±75.22 mV give −0.62 / +0.04 and −0.04 / +0.62 LSB |
 | supply power while converting (mW) | ≤ 2.8 | 1.19 | | | | met |
 | four levels after calibration, whole circuit (LSB) | ≤ 2 | 0.616 | 0.696 | 5.384 | 1.304 | missed at slow_cold |
