@@ -251,7 +251,7 @@ proc mdac::rows::draw_cap {u x0 yb ch inst} {
     set cell [mdac::device cap_cmim w $w l $l]
     mdac::place $cell $inst $xc $yc
     # Bottom plate (Metal5): a tab at the left (mirrored: right), down to the channel
-    set mir [expr {[dict exists $u mirror] && [dict get $u mirror]}]
+    set mir [dict get $u mirror]
     set bx [expr {$mir ? $xc + $hp - 1.3 : $xc - $hp + 0.3}]
     mdac::rect m5 $bx [expr {$yb + 0.1}] [expr {$bx + 1.0}] $yb
     mdac::rows::riser $ch [dict get $u bot] [expr {$bx + 0.5}] $yb
@@ -307,8 +307,13 @@ proc mdac::rows::draw_res {u x0 yc ch inst {capch 0}} {
     if {$capch} {mdac::rows::stack35 $xc $y}
     mdac::rows::riser $ch [dict get $u rb] $xc $y
     lappend resmark [list [expr {$xc - $e - 0.5}] [expr {$yc - 0.45}] [expr {$xc + $e + 0.5}] [expr {$yc + 0.45}]]
-    set hh [expr {$w / 2.0 + 1.05}]
+    set hh [mdac::rows::res_half_height $u]
     return [list [expr {$xc - $l / 2.0 - 1.3}] [expr {$yc - $hh}] [expr {$xc + $l / 2.0 + 1.3}] [expr {$yc + $hh}]]
+}
+
+# Half the height of a resistor slot: half the poly width, the guard ring and its margin
+proc mdac::rows::res_half_height {u} {
+    return [expr {[dict get $u w] / 2.0 + 1.05}]
 }
 
 # Via3, a Metal4 pad, Via4 and a Metal5 pad on a Metal3 point
@@ -428,7 +433,7 @@ proc mdac::rows::leaf {devs ports spec {inner {}} {edge near} {right {}} {quiet 
                 set hmax 0
                 foreach u $units {
                     if {[dict get $u kind] eq "res"} {
-                        set hh [expr {[dict get $u w] / 2.0 + 1.05}]
+                        set hh [mdac::rows::res_half_height $u]
                         mdac::rows::draw_res $u $x [expr {$yb + $hh}] $ch "${rname}_[dict get $u name]" 1
                         set hmax [expr {max($hmax, 2 * $hh)}]
                     } else {
