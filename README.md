@@ -86,7 +86,7 @@ The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn
 
 ### Run time
 
-The whole-circuit runs of the results table were timed from the CPU time of their ngspice processes, one thread each, on this 8-core machine shared with other runs: convert_corners took 42.8 to 46.9 CPU-minutes a corner and convert about 59; the wake bench, trimmed to 55 cycles after release, took about 11 CPU-minutes a corner (669 s at typ in a separate run). A whole-circuit clock cycle still costs about 12 CPU-seconds, because about 250 of its 280 time points fall within 3 ns of the clock edges (`doc/notes/whole-circuit-run-time.md`). With the block benches (about 90 CPU-minutes, comp_offset's 120 samples the largest part) the whole of CI costs about 350 CPU-minutes, against the 170 that the plan leaves it, which keeps `ci_time` on the pending list. The clean-clone `.ci/run` of commit a0b07f7 (a fresh `git clone`, `CI=true`, an empty HOME, on this 8-core machine with nothing else running) passed: the tests and logic runs passed, and `signoff run` ended SIGNOFF OPEN with every failing item on the pending list and the planted fault caught. It took 70 minutes and 349 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time`), of which the spec benches took 4076 s of wall time and the faults check 67 s.
+The whole-circuit runs of the results table were timed from the CPU time of their ngspice processes, one thread each, on this 8-core machine shared with other runs: convert_corners took 42.8 to 46.9 CPU-minutes a corner and convert about 59; the wake bench, trimmed to 55 cycles after release, took about 11 CPU-minutes a corner (669 s at typ in a separate run). A whole-circuit clock cycle still costs about 12 CPU-seconds, because about 250 of its 280 time points fall within 3 ns of the clock edges (`doc/notes/whole-circuit-run-time.md`). With the block benches (about 90 CPU-minutes, comp_offset's 120 samples the largest part) the whole of CI costs about 350 CPU-minutes, against the plan's CI budget of 200 CPU-minutes, of which 170 are left for these runs once the model and the flow take theirs; that keeps `ci_time` on the pending list. The clean-clone `.ci/run` of commit a0b07f7 (a fresh `git clone`, `CI=true`, an empty HOME, on this 8-core machine with nothing else running) passed: the tests and logic runs passed, and `signoff run` ended SIGNOFF OPEN with every failing item on the pending list and the planted fault caught. It ran in its own folder, not beside the shared documents, so `signoff`'s comparison with the locked limits was not applicable there (the limits file is unchanged since the last landed commit). It took 70 minutes and 349 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time`), of which the spec benches took 4076 s of wall time and the faults check 67 s.
 
 | run | CPU time, min |
 |---|---|

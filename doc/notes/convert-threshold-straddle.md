@@ -61,3 +61,7 @@ The benches now hold pairs that straddle the thresholds as they sit at typ. The 
 ## Open
 
 The thresholds at slow, slow_cold and fast are not measured, so the corner levels may fall on the inner side there. The logic is unchanged because no cause was found in it. A deck with other simulator settings should be checked against the words of run A before its codes at the thresholds are read.
+
+## The four-level run at the corners
+
+With the outer level of each pair in convert_corners (±75.22 mV), `signoff sim` of it at each corner on the schematic (the clean-clone `.ci/run` gave the same) gave 0.616, 0.696 and 1.304 LSB at typ, slow and fast, and 5.384 LSB at slow_cold: +5.38 LSB at −75.22 mV and −3.38 LSB at +75.22 mV, against −0.30 and +1.30 LSB at the full-scale ends. So at slow_cold the calibration words do not join the two sides of each first-decision threshold. The words of that run were not printed and the cause is not traced; the function row stays on the pending list at slow_cold.

@@ -18,3 +18,7 @@ The bench starts from power-up, so the CMFB refresh capacitors never held a work
 ## Open
 
 The wake bench should run a short burst before the sleep so that it measures the case the product meets, and the slow-corner settling must be closed first (see the note on settling at the slow corners). The row stays on the pending list with the figures above.
+
+## With the OTA compensated into its fold nodes
+
+The wake bench now ends 55 cycles after release, three conversions, and its clock comes through 50 Ω. In `signoff sim` of it at every corner on the schematic (and the same in the clean-clone `.ci/run`), typ, slow and fast give 415.1, 415.3 and 415.0 ns, and slow_cold gives 1415.3 ns: its three codes read 698, 700 and 708, so only the third is within 1 LSB of the last. The residue settling row is met at slow_cold now (0.347 mV), so the settling named above is no longer the cause. What is left is the bench's ideal words: at 0.37 Vref the first residue lies a few millivolts from the −Vref/4 threshold, and a decision that flips between conversions moves an uncalibrated code by several LSB. Not fixed; wake_time stays on the pending list at slow_cold.
