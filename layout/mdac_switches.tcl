@@ -2,16 +2,18 @@
 
 namespace eval mdac::sw {
     variable axis 35.25
-    # Matrix rows: name bank b y side
+    # Matrix rows: name bank b y side. The outer rows sit 6.5 um from their
+    # neighbours, so that their n-well islands clear the next island and the drive
+    # inverters' well by the space between wells at different potentials (NW.b1).
     variable rows {
-        b1ap a 1 61.75 p
+        b1ap a 1 61.25 p
         b2ap a 2 54.75 p
         b1bp b 1 47.75 p
         b2bp b 2 40.75 p
         b2bn b 2 29.75 n
         b1bn b 1 22.75 n
         b2an a 2 15.75 n
-        b1an a 1 8.75 n
+        b1an a 1 9.25 n
     }
     # Capacitor-array bus centres at the right edge
     variable bus {
@@ -32,19 +34,35 @@ namespace eval mdac::sw {
     # Jog of the row lines
     variable xjog 75.0
     # Drive inverters: P centre of the lowest, and pitch
-    variable yinv 66.5
+    variable yinv 66.7
+    # Space between n-wells at different potentials (NW.b1), and a well's enclosure of P+ (NW.c)
+    variable nwsp 1.8
+    variable nwenc 0.31
     variable pinv 3.0
 }
 
-# Device sizes: total width over fingers of at most 4 um, as {w nf}
+# Device sizes: width of a finger (at most 4 um) and fingers, as {w nf}.
+# out and in: 8 / 16 um; pos and neg: 3 / 6 um for C1, 6 / 12 um for C2; mid: 6 / 12 um for both.
 proc mdac::sw::size {fn b type} {
     set t {
-        out,1,n {4 2} out,1,p {4 4} out,2,n {4 1} out,2,p {4 2}
+        out,1,n {4 2} out,1,p {4 4} out,2,n {4 2} out,2,p {4 4}
         in,1,n {4 2} in,1,p {4 4} in,2,n {4 2} in,2,p {4 4}
         ref,1,n {3 1} ref,1,p {3 2} ref,2,n {3 2} ref,2,p {4 3}
     }
+    if {$fn eq "mid"} {set b 2}
     if {$fn in {pos neg mid}} {set fn ref}
     return [dict get $t $fn,$b,$type]
+}
+
+# N-well island of one PMOS at the column pair cx, centred at y, for fingers of width w,
+# with an n-tap at its right edge. Returns the tap's x.
+proc mdac::sw::island {cx y w} {
+    variable nwenc
+    set h [expr {$w / 2.0 + $nwenc}]
+    mdac::rect nwell [expr {$cx + 6.2}] [expr {$y - $h}] [expr {$cx + 10.4}] [expr {$y + $h}]
+    set t [expr {$w / 2.0 - 0.2}]
+    tapstrip n [expr {$cx + 9.6}] [expr {$y - $t}] [expr {$cx + 9.9}] [expr {$y + $t}]
+    return [expr {$cx + 9.6}]
 }
 
 # Place a generated MOS with its channel centred at (x, yc).
@@ -159,7 +177,8 @@ proc mdac::sw::srcx {fn side cx} {
 
 proc mdac::mdac_switches {} {
     namespace upvar ::mdac::sw axis axis rows rows bus bus tops tops cols cols \
-        xr xr ytop ytop ybot ybot vss vss vdd vdd xjog xjog yinv yinv pinv pinv
+        xr xr ytop ytop ybot ybot vss vss vdd vdd xjog xjog yinv yinv pinv pinv \
+        nwsp nwsp nwenc nwenc
     mdac::start mdac_switches
 
     # Rails
@@ -174,10 +193,11 @@ proc mdac::mdac_switches {} {
     foreach {fn cx} $cols {
         set drv [mdac::sw::drives $fn]
         set nd [llength $drv]
-        # Taps and n-well
+        # Substrate tap; the drive inverters' n-well, tied to vdd by its tap, which
+        # reaches the vdd rail. The transmission gates' PMOS have islands of their own.
         mdac::sw::tapstrip p [expr {$cx + 2.3}] 4.5 [expr {$cx + 2.6}] 77.0
-        mdac::rect nwell [expr {$cx + 6.2}] 5.2 [expr {$cx + 10.4}] 78.1
-        mdac::sw::tapstrip n [expr {$cx + 9.6}] 5.6 [expr {$cx + 9.9}] 77.6
+        mdac::rect nwell [expr {$cx + 6.2}] [expr {$yinv - 1.0 - $nwenc}] [expr {$cx + 10.4}] 78.1
+        mdac::sw::tapstrip n [expr {$cx + 9.6}] [expr {$yinv - 1.0}] [expr {$cx + 9.9}] 77.6
 
         # Drive lines: inputs (X_b) from the top edge, inverted (X_n) from the inverters
         for {set i 0} {$i < $nd} {incr i} {
@@ -214,6 +234,9 @@ proc mdac::mdac_switches {} {
             lassign [mdac::sw::size $fn $b p] wp nfp
             set n [mdac::sw::dev n $wn $nfn [expr {$cx + 3.9}] $y 0 $fv TG_N_${fn}_$row]
             set p [mdac::sw::dev p $wp $nfp [expr {$cx + 7.9}] $y 1 $fv TG_P_${fn}_$row]
+            # The PMOS's n-well on its bottom plate: the outer drain stripe to the island's tap
+            set xt [mdac::sw::island $cx $y $wp]
+            mdac::rect m1 [lindex [dict get $p d] 0] [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
             # Bottom plate: drains up to the row line
             foreach d [list $n $p] {
                 mdac::sw::strap [dict get $d d] $y [lindex [dict get $d d] 0] [lindex [dict get $d d] 0]
@@ -236,8 +259,8 @@ proc mdac::mdac_switches {} {
         switch $fn {
             out {
                 # outp above the axis, outn below, the output reset between them
-                mdac::sw::vline $a [expr {$axis + 0.85}] 78.7
-                mdac::sw::vline $a 2.9 [expr {$axis - 0.85}]
+                mdac::sw::vline $a [expr {$axis + 0.35}] 78.7
+                mdac::sw::vline $a 2.9 [expr {$axis - 0.35}]
                 mdac::rect via4 [expr {$a + 0.02}] 78.3 [expr {$a + 0.22}] 78.6
                 mdac::rect m5 0 78.2 [expr {$a + 0.24}] 78.7
                 mdac::pin outp m5 0 78.2 0.5 78.7
@@ -272,15 +295,45 @@ proc mdac::mdac_switches {} {
         mdac::pin $net m4 $x0 [expr {$ytop - 0.5}] [expr {$x0 + 0.24}] $ytop
     }
 
-    # Output reset at the axis in the out column: outp to outn, ph1 and ph1b
+    # Output reset at the axis in the out column: outp to outn, ph1 and ph1b. Its PMOS
+    # has fingers of 2 um, so that its vdd well fits between the islands of the rows
+    # b2bp and b2bn at the space between wells at different potentials.
     set cx [dict get $cols out]
     set n [mdac::sw::dev n 4 1 [expr {$cx + 3.9}] $axis 0 0 RST_O_N]
-    set p [mdac::sw::dev p 4 2 [expr {$cx + 7.9}] $axis 1 0 RST_O_P]
+    set p [mdac::sw::dev p 2 4 [expr {$cx + 7.9}] $axis 1 0 RST_O_P]
     set a [expr {$cx + 5.1}]
-    mdac::sw::strap [list {*}[dict get $n d] {*}[dict get $p d]] [expr {$axis + 1.0}] $a [expr {$a + 0.24}]
-    mdac::sw::tap3 $a [expr {$axis + 1.0}]
-    mdac::sw::strap [list {*}[dict get $n s] {*}[dict get $p s]] [expr {$axis - 1.0}] $a [expr {$a + 0.24}]
-    mdac::sw::tap3 $a [expr {$axis - 1.0}]
+    mdac::sw::strap [list {*}[dict get $n d] {*}[dict get $p d]] [expr {$axis + 0.55}] $a [expr {$a + 0.24}]
+    mdac::sw::tap3 $a [expr {$axis + 0.55}]
+    mdac::sw::strap [list {*}[dict get $n s] {*}[dict get $p s]] [expr {$axis - 0.55}] $a [expr {$a + 0.24}]
+    mdac::sw::tap3 $a [expr {$axis - 0.55}]
+    # Its well's tap to vdd: Metal3 on the axis to a Metal4 line over the out column's
+    # PMOS, which comes down from the vdd rail 1.9 um from the outp line (beside it, in the
+    # free source slot, it took 6 fF from outp alone)
+    set xt [mdac::sw::island $cx $axis 2]
+    set xv [expr {$cx + 7.2}]
+    set xm [expr {$xt + 0.15}]
+    mdac::rect via1 [expr {$xm - 0.1}] [expr {$axis - 0.1}] [expr {$xm + 0.1}] [expr {$axis + 0.1}]
+    mdac::rect m2 [expr {$xm - 0.25}] [expr {$axis - 0.15}] [expr {$xm + 0.25}] [expr {$axis + 0.15}]
+    mdac::rect via2 [expr {$xm - 0.1}] [expr {$axis - 0.1}] [expr {$xm + 0.1}] [expr {$axis + 0.1}]
+    mdac::rect m3 $xv [expr {$axis - 0.15}] [expr {$xm + 0.25}] [expr {$axis + 0.15}]
+    mdac::sw::tap3 $xv $axis
+    set yr [expr {($vd0 + $vd1) / 2.0}]
+    mdac::sw::vline $xv [expr {$axis - 0.15}] [expr {$yr + 0.25}]
+    mdac::sw::m1to3 [expr {$xv + 0.12}] $yr
+    mdac::sw::tap3 $xv $yr
+    # The wells keep the space between wells at different potentials: every island
+    # (taken at the widest fingers, 4 um), the reset's well and the inverters' well
+    set wells [list [list [expr {$axis - 1.0 - $nwenc}] [expr {$axis + 1.0 + $nwenc}]] \
+        [list [expr {$yinv - 1.0 - $nwenc}] 78.1]]
+    foreach {row bank b y side} $rows {
+        lappend wells [list [expr {$y - 2.0 - $nwenc}] [expr {$y + 2.0 + $nwenc}]]
+    }
+    set wells [lsort -real -index 0 $wells]
+    for {set k 1} {$k < [llength $wells]} {incr k} {
+        set lo [lindex $wells $k 0]
+        set hi [lindex $wells [expr {$k - 1}] 1]
+        if {$lo - $hi < $nwsp - 1e-6} {error "n-wells at $hi and $lo closer than $nwsp um"}
+    }
     set xph1b [expr {$cx + 12.6}]
     mdac::sw::vline $xph1b [expr {$axis + 1.0}] $ytop
     mdac::pin ph1b m4 $xph1b [expr {$ytop - 0.5}] [expr {$xph1b + 0.24}] $ytop

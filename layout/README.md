@@ -38,7 +38,9 @@ The top plates (TopMetal1) are the summing nodes. Each unit is lifted to a TopMe
 
 The left column holds the top-plate, summing and reset switches of the summing nodes, next to the OTA's place. The summing nodes leave at the left edge at 2.6 um above and below the axis, on both sides of a grounded line. The top plates arrive on TopMetal2, over a grounded TopMetal1 strip 12 um wide, so no drive line or bottom-plate line lies under them; their gate lines run at the far side of the column.
 
-Right of it, the bottom-plate matrix has one transmission gate per bottom plate and source in five column pairs: out, in (bank A only), pos, neg and mid. Each pair holds the n-side drive lines (Metal4), a substrate tap, the NMOS devices, the source lines (Metal4), an n-well with the PMOS devices and its tap, and the drive inputs (Metal4). The 17 drive inverters sit above the matrix, and the output reset (outp to outn) sits on the axis in the out column. The rows carry the bottom plates on Metal5 and jog at the right edge to the array's buses. Every device wider than 4 um is drawn as fingers of at most 4 um.
+Right of it, the bottom-plate matrix has one transmission gate per bottom plate and source in five column pairs: out, in (bank A only), pos, neg and mid. Each pair holds the n-side drive lines (Metal4), a substrate tap, the NMOS devices, the source lines (Metal4), the PMOS devices, and the drive inputs (Metal4). The 17 drive inverters sit above the matrix, and the output reset (outp to outn) sits on the axis in the out column. The rows carry the bottom plates on Metal5 and jog at the right edge to the array's buses. Every device wider than 4 um is drawn as fingers of at most 4 um.
+
+Each transmission gate's PMOS sits in an n-well island of its own, whose n-tap is tied on Metal1 to the gate's outer drain stripe, the bottom plate, because a well on vdd raised the PMOS's threshold by the body effect enough to leave the gate nearly off at mid-rail at the slow, cold corner. The drive inverters' PMOS share one n-well per column pair above the matrix, tied to the vdd rail by its tap; the output reset's PMOS, drawn as four fingers of 2 um, has a vdd well of its own on the axis, tied by a Metal4 line over the out column's PMOS that comes down from the vdd rail, 1.9 um from the outp line. Wells at different potentials keep 1.8 um apart (NW.b1): the outer rows (b1ap, b1an) sit 6.5 um from their neighbours, not 7 um, and the drawing stops if two wells come closer.
 
 | port | edge | layer |
 |---|---|---|
@@ -74,12 +76,12 @@ Unless a paragraph says otherwise, the figures are from the layout of the presen
 | cell | DRC (KLayout, main and extra rules) | LVS | area, um2 | wiring, fF |
 |---|---|---|---|---|
 | cap_array | no violation | 32 devices and 13 ports match | 10004 | 224.0 |
-| mdac_switches | no violation | 118 devices and 47 ports match | 5944 | 1036.6 |
+| mdac_switches | no violation | 118 devices and 47 ports match | 5944 | 1042.7 |
 | ota | no violation | 62 devices and 12 ports match | 27613 | 1464.3 |
 | cmfb | no violation | 29 devices and 13 ports match | 4399 | 293.2 |
-| mdac_core | no violation | 241 devices and 37 ports match | 93889 | 3223.8 |
+| mdac_core | no violation | 241 devices and 37 ports match | 93889 | 3229.9 |
 
-Wiring capacitance of each summing node in the core (top plate, summing line, bus and gap lines and the OTA's input merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`):
+Wiring capacitance of each summing node in the core (top plate, summing line, bus and gap lines and the OTA's input merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`; unchanged when the switches' PMOS wells moved onto the bottom plates):
 
 | bank, side | total, fF | to its own bottom plates, fF | to vss, vdd and vcms, fF | to other nets, fF |
 |---|---|---|---|---|
@@ -90,7 +92,7 @@ Wiring capacitance of each summing node in the core (top plate, summing line, bu
 
 The other nets are mostly the OTA's tail (9.1 fF on the p side, 5.9 fF on the n side, through the input pair's gate straps), the bias trunks that shield each input's trunk in the OTA (vbc 8.7 and 8.8 fF, vcasp 8.6 fF on the p side), ibias (6.1 and 7.0 fF), the other bank's top plate (4.4 fF) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap); the two summing nodes couple 1.6 fF to each other (8.3 fF before the trunks were shielded). The p side carries 12.0 fF more than the n side, mostly inside the OTA, where the input track of the p-side summing node (the OTA's inn) couples more to tail and vcasp. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
 
-The outputs carry 176.3 fF (outp) and 150.9 fF (outn) of wiring in the core, 72.2 and 77.7 fF of it inside the OTA (66.3 and 73.5 fF with the previous output NMOS of 27 / 1.2 um and no series resistors); outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 147.9 fF (fp) and 140.0 fF (fn) (149.1 and 141.0 fF before, when they held the top plates), the top plate nets between Cc and its resistor 9.9 fF each (rcp, rcn; 5.3 and 5.8 fF of it to vss, 2.9 and 2.4 fF to the output, 1.1 fF to each other across the two plates), the first-stage outputs 106.4 fF (xp) and 114.0 fF (xn) (98.7 and 105.3 fF before; the wider output NMOS's gate straps), 16.0 and 15.9 fF of it to the output, the inputs 31.8 fF (inp) and 40.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
+The outputs carry 184.3 fF (outp) and 158.5 fF (outn) of wiring in the core (176.3 and 150.9 fF before the C2 residue-sampling gates were widened to 8 / 16 um, which doubled the outputs' coupling to the C2 bottom plates, from 3.8 to 7.4 fF each), 72.2 and 77.7 fF of it inside the OTA (66.3 and 73.5 fF with the previous output NMOS of 27 / 1.2 um and no series resistors); outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 147.9 fF (fp) and 140.0 fF (fn) (149.1 and 141.0 fF before, when they held the top plates), the top plate nets between Cc and its resistor 9.9 fF each (rcp, rcn; 5.3 and 5.8 fF of it to vss, 2.9 and 2.4 fF to the output, 1.1 fF to each other across the two plates), the first-stage outputs 106.4 fF (xp) and 114.0 fF (xn) (98.7 and 105.3 fF before; the wider output NMOS's gate straps), 16.0 and 15.9 fF of it to the output, the inputs 31.8 fF (inp) and 40.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 
