@@ -35,16 +35,18 @@ vmxp jp fbp dc 0
 vmxn jn fbn dc 0
 
 * Flip-around feedback: C1 through its switch from the output, C2 to the DAC level
-xs1pn fbp ph2 c1p 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs1pp fbp ph2b c1p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs1nn fbn ph2 c1n 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs1np fbn ph2b c1n vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* C1 gate as in the stage (8u/16u, PMOS well on the plate)
+xs1pn fbp ph2 c1p 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xs1pp fbp ph2b c1p c1p sg13_lv_pmos w=16u l=0.13u ng=4
+xs1nn fbn ph2 c1n 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xs1np fbn ph2b c1n c1n sg13_lv_pmos w=16u l=0.13u ng=4
 xc1p c1p sumn cap_cmim w=18.26u l=18.26u m=1
 xc1n c1n sump cap_cmim w=18.26u l=18.26u m=1
-xs2pn vocm ph2 c2p 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs2pp vocm ph2b c2p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xs2nn vocm ph2 c2n 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xs2np vocm ph2b c2n vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* C2 to the DAC level through the mid gate as in the stage (6u/12u, PMOS well on the plate)
+xs2pn vocm ph2 c2p 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xs2pp vocm ph2b c2p c2p sg13_lv_pmos w=12u l=0.13u ng=3
+xs2nn vocm ph2 c2n 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xs2np vocm ph2b c2n c2n sg13_lv_pmos w=12u l=0.13u ng=3
 xc2p c2p sumn cap_cmim w=18.26u l=18.26u m=1
 xc2n c2n sump cap_cmim w=18.26u l=18.26u m=1
 
@@ -60,12 +62,19 @@ vtp tp vcms dc 0
 vtn tn vcms dc 0
 
 * Next-stage load: the other bank sampling (C1 + C2) through its switches, and the comparator inputs behind the mux
-xslpn outp ph2 lp 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xslpp outp ph2b lp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xslnn outn ph2 ln 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xslnp outn ph2b ln vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xclp lp vcms cap_cmim w=25.8u l=25.8u m=1
-xcln ln vcms cap_cmim w=25.8u l=25.8u m=1
+* the sampling bank's C1 and C2 (500 fF each) through their own gates, PMOS wells on the plates
+xsl1pn outp ph2 l1p 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xsl1pp outp ph2b l1p l1p sg13_lv_pmos w=16u l=0.13u ng=4
+xsl1nn outn ph2 l1n 0 sg13_lv_nmos w=8u l=0.13u ng=2
+xsl1np outn ph2b l1n l1n sg13_lv_pmos w=16u l=0.13u ng=4
+xsl2pn outp ph2 l2p 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xsl2pp outp ph2b l2p l2p sg13_lv_pmos w=8u l=0.13u ng=2
+xsl2nn outn ph2 l2n 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xsl2np outn ph2b l2n l2n sg13_lv_pmos w=8u l=0.13u ng=2
+xcl1p l1p vcms cap_cmim w=18.26u l=18.26u m=1
+xcl1n l1n vcms cap_cmim w=18.26u l=18.26u m=1
+xcl2p l2p vcms cap_cmim w=18.26u l=18.26u m=1
+xcl2n l2n vcms cap_cmim w=18.26u l=18.26u m=1
 xcmp cmxp 0 cap_cmim w=2.6u l=2.6u m=1
 xcmn cmxn 0 cap_cmim w=2.6u l=2.6u m=1
 

@@ -45,7 +45,7 @@ namespace eval mdac::sw {
 # out and in: 8 / 16 um; pos and neg: 3 / 6 um for C1, 6 / 12 um for C2; mid: 6 / 12 um for both.
 proc mdac::sw::size {fn b type} {
     set t {
-        out,1,n {4 2} out,1,p {4 4} out,2,n {4 2} out,2,p {4 4}
+        out,1,n {4 2} out,1,p {4 4} out,2,n {4 1} out,2,p {4 2}
         in,1,n {4 2} in,1,p {4 4} in,2,n {4 2} in,2,p {4 4}
         ref,1,n {3 1} ref,1,p {3 2} ref,2,n {3 2} ref,2,p {4 3}
     }

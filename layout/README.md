@@ -92,7 +92,7 @@ Wiring capacitance of each summing node in the core (top plate, summing line, bu
 
 The other nets are mostly the OTA's tail (9.1 fF on the p side, 5.9 fF on the n side, through the input pair's gate straps), the bias trunks that shield each input's trunk in the OTA (vbc 8.7 and 8.8 fF, vcasp 8.6 fF on the p side), ibias (6.1 and 7.0 fF), the other bank's top plate (4.4 fF) and vcm (3.6 to 4.3 fF, the quiet line beside each summing node in the gap); the two summing nodes couple 1.6 fF to each other (8.3 fF before the trunks were shielded). The p side carries 12.0 fF more than the n side, mostly inside the OTA, where the input track of the p-side summing node (the OTA's inn) couples more to tail and vcasp. The frame alone (the array and the switches) gave 38.5 fF per side; the schematic estimates 18 fF per side, and the OTA loop bench 40 fF with the switches' junctions.
 
-The outputs carry 184.3 fF (outp) and 158.5 fF (outn) of wiring in the core (176.3 and 150.9 fF before the C2 residue-sampling gates were widened to 8 / 16 um, which doubled the outputs' coupling to the C2 bottom plates, from 3.8 to 7.4 fF each), 72.2 and 77.7 fF of it inside the OTA (66.3 and 73.5 fF with the previous output NMOS of 27 / 1.2 um and no series resistors); outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 147.9 fF (fp) and 140.0 fF (fn) (149.1 and 141.0 fF before, when they held the top plates), the top plate nets between Cc and its resistor 9.9 fF each (rcp, rcn; 5.3 and 5.8 fF of it to vss, 2.9 and 2.4 fF to the output, 1.1 fF to each other across the two plates), the first-stage outputs 106.4 fF (xp) and 114.0 fF (xn) (98.7 and 105.3 fF before; the wider output NMOS's gate straps), 16.0 and 15.9 fF of it to the output, the inputs 31.8 fF (inp) and 40.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
+The outputs carry 177.0 fF (outp) and 151.3 fF (outn) of wiring in the core (`signoff extract layout/leaves.toml mdac_core` with the switch wells on the bottom plates; 184.3 and 158.5 fF while the C2 residue-sampling gates were drawn 8 / 16 um), 72.2 and 77.7 fF of it inside the OTA (66.3 and 73.5 fF with the previous output NMOS of 27 / 1.2 um and no series resistors); outp is longer because the switches take it at their top corner, 75 um above outn. Inside the OTA (`build/extracted/ota.spice`) the folding nodes carry 147.9 fF (fp) and 140.0 fF (fn) (149.1 and 141.0 fF before, when they held the top plates), the top plate nets between Cc and its resistor 9.9 fF each (rcp, rcn; 5.3 and 5.8 fF of it to vss, 2.9 and 2.4 fF to the output, 1.1 fF to each other across the two plates), the first-stage outputs 106.4 fF (xp) and 114.0 fF (xn) (98.7 and 105.3 fF before; the wider output NMOS's gate straps), 16.0 and 15.9 fF of it to the output, the inputs 31.8 fF (inp) and 40.7 fF (inn), against the schematic's estimates of 5 fF (xp, xn), 20 fF (outputs) and 10 fF (inputs) and none on the folding nodes. In the CMFB the control line couples 0.70 fF to outp and 1.16 fF to outn.
 
 The cap_ratio row measures C1 and C2 of each bank and side at 1 MHz on the extracted array: 504.69 fF each at typ, and the worst ratio error over the banks, sides and the four corners is 1.85 ppm (at fast) against the 100 ppm bound, and against 780 ppm of random mismatch (1 sigma of the ratio of two 500 fF capacitors). The bench takes under 4 CPU-seconds per corner with its extraction.
 

@@ -27,3 +27,7 @@ All from the extracted layout of this drawing (`make netlist layout`, then the r
 Magic's own DRC count is 0 for every cell. In the leaf's extraction (`signoff extract layout/leaves.toml mdac_switches`) every transmission-gate PMOS has its body on its own bottom plate and only the 17 inverters and the output reset have theirs on vdd. Each bottom plate carries 3.6 to 4.9 fF more wiring than before (34.2 to 51.6 fF; p and n sides within 0.2 fF), from the wider gates and from the islands' overlap capacitance, which now counts on the bottom plate instead of vdd (vdd went from 92.5 to 32.9 fF). In the core (`signoff extract layout/leaves.toml mdac_core`) outp carries 184.3 fF and outn 158.5 fF, 8.0 and 7.6 fF more than before, mostly the wider b2out gates: in the leaf each output couples 7.4 fF to each C2 bottom plate, 3.8 fF before. The summing nodes are unchanged (93.68, 81.66, 93.61 and 81.60 fF merged as in each bank's amplifying phase).
 
 Magic's extraction has no junction capacitance of a well to the substrate, so the islands' own junctions (19.4 um2 and 17.6 um of edge each for 4 um fingers, 15.2 um2 and 15.6 um for 3 um fingers; 69 to 97 um2 per bottom plate) are on the bottom plates in silicon but in no extracted netlist. No bench was run on this drawing.
+
+## C2 gates back to 4 / 8 um
+
+The settling bench on the schematic rang longer with the 8 / 16 um C2 residue-sampling gates (0.62 mV at slow against 0.36 mV with 4 / 8 um, both with the wells on the plates; `doc/notes/switch-dead-zone.md`), so the schematic and the size table went back to 4 / 8 um for b2out, with the wells kept on the plates. `make netlist layout` and `signoff run layout/leaves.toml --only drc,lvs` then passed for all five cells again, and the core's extraction gave 177.0 fF on outp and 151.3 fF on outn. The other figures above are from the 8 / 16 um drawing.
