@@ -19,4 +19,21 @@ Every transmission gate that passes a mid-rail level onto a bank (residue sampli
 
 ## Fix
 
-Each PMOS of the bottom-plate gates has its n-well on its own bottom plate (the plate and the other terminal stay within 0.3 V of each other, so the well never forward-biases), the C2 residue-sampling gates are as wide as C1's (8u/16u), and C1's mid-level gates as C2's (6u/12u). `signoff sim` of the wake deck at slow_cold with this netlist read 701, 702 and 702, valid_ns 415.3 (met), where the same deck with the old gates read 698, 700 and 708.
+Each PMOS of the bottom-plate gates has its n-well on its own bottom plate (the plate and the other terminal stay within 0.3 V of each other, so the well never forward-biases), and C1's mid-level gates are as wide as C2's (6u/12u). `signoff sim` of the wake deck at slow_cold with this netlist read 702, 702 and 702, valid_ns 415.3 (met), where the same deck with the old gates read 698, 700 and 708.
+
+## What the fix costs the settling
+
+The gates now conduct at mid-rail, so the bank that samples the residue loads the outputs through a few kOhm instead of 10 to 20 kOhm, and the feedback gate of C1 has less resistance in the loop. The settling bench (hand-run copies of its deck from `signoff sim`, schematic) read at 24 ns, in mV:
+
+| variant | slow | slow_cold |
+|---|---|---|
+| gates as before (wells at vdd) | 0.089 | 0.347 |
+| wells on the plates, C2 sampling gates 8u/16u | 0.622 | 0.726 |
+| as above, C1 gates 4u/8u | 1.649 | |
+| as above, C1 and C2 gates 4u/8u | 1.254 | |
+| wells on the plates, C2 sampling gates 4u/8u as before (kept) | 0.363 | 0.486 |
+| 8u/16u C2 gates, compensation resistors 5.5 um long (690 ohm) | 0.688 | |
+| 8u/16u C2 gates, compensation capacitors 1.2 pF | 0.486 | |
+| 8u/16u C2 gates, both | 0.584 | |
+
+The 8u/16u gates' sampling time constant (1.3 ns against 2.6 ns) was not needed: the wake deck read 701, 702, 702 with them and 702, 702, 702 with the 4u/8u gates. The kept variant's residue at slow_cold rises to 318.5 mV 10 ns into the phase, is 300.66 mV at 18 ns and then falls with a time constant of about 8 ns (300.31 mV at 24 ns, 299.85 mV at 30 ns) to 299.82 mV: a slow tail, not a ring. Its source is not traced. The OTA benches (ota_loop, cmfb_loop, ota_offset) now load the outputs through gates sized and tied as the stage's; with them ota_loop gave 61.2 / 63.1, 63.8 / 64.9, 71.9 / 71.1 and 59.2 / 61.5 degrees at typ, slow, slow_cold and fast (fast / low power), against 64.4 / 64.3, 66.7 / 66.1, 67.6 / 72.2 and 61.8 / 62.4 with the old loads.
