@@ -133,8 +133,10 @@ proc mdac::mdac_core {} {
     mdac::rect m4 [expr {$xsw + 76.85}] 4.25 [expr {$xcap - $::mdac::cap::hp - $::mdac::cap::tab + 1.0}] 4.75
 
     # Bus tracks, from the top down: signals, then the supplies. Grounded tracks (shields,
-    # on the vss net) lie on both sides of each summing node.
-    set bnets {shield sumn shield sump shield outp shield outn shield ctrl vcmref vcm refn ph1 ph1b pd}
+    # on the vss net) lie on both sides of each summing node. The OTA's outputs have tracks
+    # of their own beside the core's outputs, with pins of their own: the level above joins
+    # each pair, and a bench can open the loop between them.
+    set bnets {shield sumn shield sump shield outp ota_outp shield outn ota_outn shield ctrl vcmref vcm refn ph1 ph1b pd}
     set y [expr {$yo - 1.0}]
     set shields {}
     foreach n $bnets {
@@ -155,7 +157,7 @@ proc mdac::mdac_core {} {
     # Vertical Metal5 lines into the bus: {net x from_y}
     set drops {}
     # OTA ports (inp and inn are the summing nodes), at its bottom edge
-    foreach {p n} {inp sumn inn sump outp outp outn outn ctrl ctrl vcmref vcmref ph1 ph1 ph1b ph1b pd pd} {
+    foreach {p n} {inp sumn inn sump outp ota_outp outn ota_outn ctrl ctrl vcmref vcmref ph1 ph1 ph1b ph1b pd pd} {
         lassign [mdac::core::pin ota $p $xo $yo] l x0 y0 x1 y1
         lappend drops [list $n [expr {($x0 + $x1) / 2.0}] $y0 0.4]
     }
@@ -254,6 +256,17 @@ proc mdac::mdac_core {} {
     }
     foreach sy $shields {
         mdac::rect m4 $xa [expr {$sy - 0.15}] $xb [expr {$sy + 0.15}]
+    }
+    # Each OTA output's track runs from its drop beside the core output's track to the
+    # gap, as far as the joined pair would reach; its pin is at the gap end, next to the
+    # core output's line
+    foreach {n o} {ota_outp outp ota_outn outn} {
+        lassign [dict get $ext $o] a b
+        lassign [dict get $ext $n] c d
+        set a [expr {min($a, $c)}]
+        set b [expr {max($b, $d)}]
+        mdac::rect m4 $a [expr {$ty($n) - 0.15}] $b [expr {$ty($n) + 0.15}]
+        mdac::pin $n m4 [expr {$b - 0.6}] [expr {$ty($n) - 0.15}] $b [expr {$ty($n) + 0.15}]
     }
 
     # Supplies of the OTA's right side to the switches' rails: vss on Metal4, vdd on TopMetal1

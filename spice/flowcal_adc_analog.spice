@@ -11,8 +11,8 @@ xladder vss refp refn vtp vcm vtn ref_ladder
 xbootp vdd vss vinp vinap boot_en bootstrap_switch
 xbootn vdd vss vinn vinan boot_en bootstrap_switch
 
-* Stage
-xcore vdd vss outp outn vinap vinan refp refn vcm vcms ibias pd
+* Stage; the OTA's outputs join the core's outputs here
+xcore vdd vss outp outn outp outn vinap vinan refp refn vcm vcms ibias pd
 + top_a sum_a top_b sum_b
 + b1out_a_b b2out_a_b b1pos_a_b b1neg_a_b b1mid_a_b b2pos_a_b b2neg_a_b b2mid_a_b
 + b1out_b_b b2out_b_b b1pos_b_b b1neg_b_b b1mid_b_b b2pos_b_b b2neg_b_b b2mid_b_b

@@ -1,13 +1,15 @@
 * MDAC core
 
-.subckt mdac_core vdd vss outp outn vinap vinan refp refn vcm vcms ibias pd
+* The OTA's outputs ota_outp and ota_outn are pins of their own, apart from the core's
+* outputs outp and outn; the level above joins each pair.
+.subckt mdac_core vdd vss outp outn ota_outp ota_outn vinap vinan refp refn vcm vcms ibias pd
 + top_a sum_a top_b sum_b
 + b1out_a_b b2out_a_b b1pos_a_b b1neg_a_b b1mid_a_b b2pos_a_b b2neg_a_b b2mid_a_b
 + b1out_b_b b2out_b_b b1pos_b_b b1neg_b_b b1mid_b_b b2pos_b_b b2neg_b_b b2mid_b_b
 + bin_a_b ph1 ph1b ph2 ph2b
 
 * Amplifier and common-mode loop, p-side summing node on the inverting input
-xota sumn sump outp outn ctrl vcmref ibias pd ph1 ph1b vdd vss ota
+xota sumn sump ota_outp ota_outn ctrl vcmref ibias pd ph1 ph1b vdd vss ota
 xcmfb outp outn ctrl vcm vcmref refn ph1 ph1b ph2 ph2b pd vdd vss cmfb
 
 * Capacitor banks

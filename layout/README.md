@@ -12,6 +12,7 @@ The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's devi
 | `cmfb.tcl` | the CMFB leaf (`mdac::cmfb`): its placement table |
 | `res_layers.py` | adds the layers that Magic leaves out of the rhigh and rppd resistors to the GDS of the OTA and the core |
 | `leaves.toml` | scratch sign-off configuration (kind analog) for the drawn leaves and the core |
+| `../signoff/mdac_core.toml` | the core's own configuration (kind analog): DRC, LVS, extraction, and its rows on the extracted core |
 | `cap_ratio.sp` | bench: C1 and C2 of every bank and side of the extracted array |
 | `render.py` | renders a GDS to the pictures in `doc/` |
 
@@ -65,7 +66,7 @@ Magic writes the rhigh without EXTBlock and nSD, and in one of two GDS files of 
 
 ## Core
 
-`mdac::mdac_core` places the OTA with its bottom edge at y = 0, a gap of ten vertical Metal5 lines right of it, the switches right of the gap and the array against their right edge as before, and the CMFB upside down below the OTA. A bus of Metal4 tracks between the OTA and the CMFB joins the blocks: the OTA's and the CMFB's ports come down or up to it on Metal5, and the gap lines bring the switches' summing nodes (Metal3 from the left edge), outputs (Metal4 from the corners), and vcm, refn, ph1 and ph1b (Metal4 up from the top edge, then TopMetal1 over to the gap). Grounded tracks lie on both sides of each summing node and output in the bus, and grounded lines beside each output in the gap; each summing node has a quiet reference line (vcm, refn) beside it there. The OTA's right supply trunks reach the switches' vss rail on Metal4 and their vdd rail on TopMetal1. The core's ports are the switches' pins but the inner nets, and ibias, pd, ph2 and ph2b on the OTA and CMFB pins.
+`mdac::mdac_core` places the OTA with its bottom edge at y = 0, a gap of ten vertical Metal5 lines right of it, the switches right of the gap and the array against their right edge as before, and the CMFB upside down below the OTA. A bus of Metal4 tracks between the OTA and the CMFB joins the blocks: the OTA's and the CMFB's ports come down or up to it on Metal5, and the gap lines bring the switches' summing nodes (Metal3 from the left edge), outputs (Metal4 from the corners), and vcm, refn, ph1 and ph1b (Metal4 up from the top edge, then TopMetal1 over to the gap). Grounded tracks lie on both sides of each summing node and output in the bus, and grounded lines beside each output in the gap; each summing node has a quiet reference line (vcm, refn) beside it there. The OTA's right supply trunks reach the switches' vss rail on Metal4 and their vdd rail on TopMetal1. The core's ports are the switches' pins but the inner nets, and ibias, pd, ph2 and ph2b on the OTA and CMFB pins. The OTA's outputs do not join the core's outputs inside the core: each has a Metal4 track of its own in the bus (ota_outp below outp, ota_outn below outn), from the OTA's drop over the same length as the output's track, with a pin at the gap end. The level above (`spice/flowcal_adc_analog.spice`) joins each pair, and the OTA benches of `signoff/mdac_core.toml` open the loop there.
 
 ## Results
 
