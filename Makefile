@@ -10,7 +10,7 @@ MODE     ?= fast
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim typ wake cal sndr test logic-test check clean layout layout-png
+.PHONY: all netlist cosim typ wake cal sndr test logic-test check check-core clean layout layout-png
 
 all: netlist cosim
 
@@ -71,6 +71,11 @@ check: test
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# The drawn core's own configuration: DRC, LVS, extraction and its rows on the extracted core
+CORE_JOBS ?= 3
+check-core: netlist layout
+	signoff run signoff/mdac_core.toml -j $(CORE_JOBS)
 
 clean:
 	rm -rf build
