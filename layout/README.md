@@ -26,6 +26,7 @@ The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's devi
 | `signoff run layout/leaves.toml --only drc,lvs` | the kit's KLayout deck (main and extra rules) and Magic/netgen LVS on each cell | 45 s |
 | `signoff run layout/leaves.toml` | also pex, and the cap_ratio row at the four corners | 40 s |
 | `signoff extract layout/leaves.toml CELL` | writes `build/extracted/CELL.spice` | 3 to 8 s |
+| `make check-core` | `make netlist layout`, then `signoff run signoff/mdac_core.toml -j 3`: the core's DRC, LVS, extraction, its rows at the four corners and its planted fault | 26 min wall, 65 CPU-minutes |
 
 The configuration is kept here, not in `signoff/`, because CI runs every configuration in `signoff/`. It matches each leaf against its xschem netlist with the kit's wire-load capacitors (`cparasitic`) taken out, because a drawn cell has its real wiring and LVS refuses ideal elements, and the core against the core's netlist (`spice/mdac_core.spice`).
 
@@ -78,7 +79,7 @@ Unless a paragraph says otherwise, the figures are from the layout of the presen
 | mdac_switches | no violation | 118 devices and 47 ports match | 5944 | 1036.6 |
 | ota | no violation | 62 devices and 12 ports match | 27613 | 1464.3 |
 | cmfb | no violation | 29 devices and 13 ports match | 4399 | 293.2 |
-| mdac_core | no violation | 241 devices and 37 ports match | 93889 | 3223.8 |
+| mdac_core | no violation | 241 devices and 39 ports match | 94430 | 3240.5 |
 
 Wiring capacitance of each summing node in the core (top plate, summing line, bus and gap lines and the OTA's input merged, as in that bank's amplifying phase; from `build/extracted/mdac_core.spice`):
 
@@ -106,4 +107,17 @@ The ota_loop and settling benches were run on the previous OTA (output NMOS 27 /
 
 The drawn OTA loses 3.3 to 4.7 degrees at fast speed and misses the 60 degree bound at typ, slow (by 0.03), slow_cold and fast; the settling error of the extracted core stays under 0.4 mV at every corner. The first-stage outputs' wiring (99 and 105 fF, mostly in the devices' own stripes) costs the most margin. Each loop run took 0.6 to 2.9 CPU-minutes and each settling run 2.6 to 3.4 CPU-minutes (about 3 on the schematic).
 
-Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics); a phase margin of 60 degrees on the extracted OTA; the loop and settling benches on the present extracted OTA and core; a compact core (the OTA is 133 x 207 um and the core 93889 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
+### The core's own configuration
+
+`signoff run signoff/mdac_core.toml -j 3` on this commit (run folder `build/signoff/mdac_core`; extracted core, capacitance only; the blocks around the core from their schematics) ended SIGNOFF FAIL: DRC (no violation), LVS (241 devices and 39 ports, with the OTA's outputs on pins of their own), extraction (3240.5 fF of wiring, 94430 um2) and the planted fault (caught by LVS: C1 of 247.34 um2 and C2 of 412.23 um2 in each bank and side) passed; two of its rows miss. Fast / low-power speed where the row has both:
+
+| corner | residue settling at 24 ns, mV (at most 0.4) | OTA DC gain, dB (at least 66) | OTA phase margin, deg (at least 60) | unity-gain frequency, MHz |
+|---|---|---|---|---|
+| typ | 0.3355 | 72.74 / 69.67 | 55.58 / 56.75 | 69.4 / 29.1 |
+| slow | 0.2212 | 69.02 / 66.68 | 58.31 / 58.77 | 50.9 / 20.7 |
+| slow_cold | 0.4292 | 73.70 / 69.92 | 60.94 / 65.26 | 52.6 / 18.7 |
+| fast | 0.1986 | 75.32 / 72.13 | 53.45 / 55.07 | 94.4 / 41.2 |
+
+The schematic gives 0.053, 0.089, 0.347 and 0.003 mV of settling error, the same DC gain, and 64.4 / 64.3, 66.7 / 66.1, 67.6 / 72.2 and 61.8 / 62.4 degrees in the ota_loop deck. The core's loop bench gives 6.7 to 8.8 degrees less than the ota_loop deck at either speed; the difference holds the drawn wiring of the OTA and the core and the real network in place of the deck's estimates (feedback factor 0.393 against 0.405 at typ, fast speed). The lightly damped loop rings through the 24 ns sample at slow_cold (`doc/notes/layout-core-configuration.md`). The run took 19.8 minutes of wall time and 51.9 CPU-minutes (user and system time of `signoff run` and its children, `/usr/bin/time`); each ngspice run, one thread, took 3.6 to 4.3 minutes for the settling deck at a corner, 1.0 to 2.3 for the gain deck at a corner and speed and 2.3 to 4.8 for the loop deck, and the checks and the fault about 1 minute in all.
+
+Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics; the core's own configuration runs the settling, OTA gain and OTA loop benches on it); a phase margin of 60 degrees on the extracted core, and its settling at slow_cold; a compact core (the OTA is 133 x 207 um and the core 93889 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
