@@ -21,4 +21,4 @@ Three things differ from the schematic benches and are in the decks' comments:
 
 ## Run time
 
-`signoff run signoff/mdac_core.toml -j 3` took 51.9 CPU-minutes (19.8 minutes of wall time). Every operating point of the loop deck on the extracted core needs ngspice's gmin stepping after its direct Newton iterations fail (about 2.3 s each, 84 in each run); `.option noopiter` goes to gmin stepping at once and gives the same solution 27% faster, which took the run from 65.4 to 51.9 CPU-minutes. The operating points do not start from the previous one, so the loop deck's two bisections (ctrl, then the trim, twice) cost most of its time; the settling deck alone costs about 15 CPU-minutes for the four corners.
+`signoff run signoff/mdac_core.toml -j 3` took 51.9 CPU-minutes (19.8 minutes of wall time). Every operating point of the loop deck on the extracted core needs ngspice's gmin stepping after its direct Newton iterations fail (about 2.3 s each, 85 in each run); `.option noopiter` goes to gmin stepping at once and gives the same solution 27% faster, which took the run from 65.4 to 51.9 CPU-minutes. The operating points do not start from the previous one, so the loop deck's two bisections (ctrl, then the trim, twice) cost most of its time; the settling deck alone costs about 15 CPU-minutes for the four corners.
