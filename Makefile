@@ -67,15 +67,19 @@ wake: all
 test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# Both configurations run even when the first fails; the pending list is printed after them
+check: test layout
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) -j $(CORE_JOBS) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # The drawn core's own configuration: DRC, LVS, extraction and its rows on the extracted core
+CORE_CONFIG := signoff/mdac_core.toml
 CORE_JOBS ?= 3
 check-core: netlist layout
-	signoff run signoff/mdac_core.toml -j $(CORE_JOBS)
+	signoff run $(CORE_CONFIG) -j $(CORE_JOBS)
 
 clean:
 	rm -rf build
