@@ -89,12 +89,12 @@ C {lab_pin.sym} 2480 400 0 0 {name=l46 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2520 370 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2520 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {feeds the cascode bias, 1:1} 2560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRK l=1.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRK l=0.5u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l49 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -20 800 0 0 {name=l50 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 830 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {cascode bias diode, sets fp about 60 mV above the sink saturation voltage} 60 710 0 0 0.2 0.2 {}
+T {cascode bias diode; short and narrow, so its overdrive is low and vcas falls with the current in low power about as far as xp does (the 0.8/1.2u diode fell 50 mV further and left the sinks in triode)} 60 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MC4P l=0.5u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 830 0 0 {name=l53 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 480 800 0 0 {name=l54 sig_type=std_logic lab=ibias}
@@ -167,24 +167,24 @@ C {lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 20 1570 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {CM mirror diode, turns the sign so the loop is negative; L 0.5u keeps its pole above 150 MHz} 60 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MN2P l=1.6u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MN2P l=1.2u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l101 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 480 1600 0 0 {name=l102 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 520 1630 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1600 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {output NMOS, 100 uA; L 1.6u for gain, W/L keeps xp above the stacked saturation voltages; its larger gate speeds the slow_cold step} 560 1510 0 0 0.2 0.2 {}
+T {output NMOS, 100 uA; W/L 12.5 raises its gate-source voltage, and so xp, above the fold sink and cascode saturation voltages at the fast hot corner (36/1.6u left the cascode in triode there); the smaller gate at xp gives the phase margin that lets Cc shrink; 12/1.2u lifted xp so far at slow and hot that the top cascode lost its headroom} 560 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1600 0 0 {name=MP2AP l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1630 0 0 {name=l105 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980 1600 0 0 {name=l106 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 1570 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 1600 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {fixed output PMOS, 40 uA; L 1u for output resistance} 1060 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MN2N l=1.6u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MN2N l=1.2u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 0 {name=l109 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1480 1600 0 0 {name=l110 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1520 1630 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1600 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {output NMOS, 100 uA} 1560 1510 0 0 0.2 0.2 {}
+T {output NMOS, 100 uA, as MN2P} 1560 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=MP2AN l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1630 0 0 {name=l113 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1980 1600 0 0 {name=l114 sig_type=std_logic lab=ibias}
@@ -259,14 +259,14 @@ C {sg13g2_pr/cap_cmim.sym} 2500 2400 0 0 {name=CBC model=cap_cmim w=14u l=14u m=
 C {lab_pin.sym} 2500 2370 0 0 {name=l157 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 2500 2430 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {300 fF holds vbc against the refresh charge} 2560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 0 {name=l159 sig_type=std_logic lab=rcp}
 C {lab_pin.sym} 0 2830 0 0 {name=l160 sig_type=std_logic lab=outp}
-T {Cc = 1.05 pF into the fold node (indirect compensation): no right-half-plane zero, so no nulling device; set by settling at slow_cold against phase margin at fast} 60 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
+T {Cc = 0.86 pF into the fold node (indirect compensation): no right-half-plane zero, so no nulling device; set by settling at slow_cold against phase margin at the typical process, 1.32 V and 85 C} 60 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2770 0 0 {name=l161 sig_type=std_logic lab=rcn}
 C {lab_pin.sym} 500 2830 0 0 {name=l162 sig_type=std_logic lab=outn}
-T {Cc = 1.05 pF into the fold node} 560 2710 0 0 0.2 0.2 {}
+T {Cc = 0.86 pF into the fold node} 560 2710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 2800 0 0 {name=RCP w=2u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2770 0 0 {name=l163 sig_type=std_logic lab=rcp}
 C {lab_pin.sym} 1000 2830 0 0 {name=l164 sig_type=std_logic lab=fp}
