@@ -107,13 +107,13 @@ C {lab_pin.sym} 980 800 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 770 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {fixed top source, 80 uA} 1060 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MC3P l=0.5u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MC3P l=0.4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 830 0 0 {name=l61 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 1480 800 0 0 {name=l62 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 1520 770 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 800 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {CMFB-controlled top source, 50 uA at balance, 2.5x MC2} 1560 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MC3N l=0.5u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CMFB-controlled top source, 50 uA at balance, 2.5x MC2; L 0.4u with MC2 (0.5u before) moves the common-mode loop's mirror pole up: 4 degrees more CMFB margin at the slow, hot, low-supply crossing with Cc at 0.86 pF} 1560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MC3N l=0.4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 830 0 0 {name=l65 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1980 800 0 0 {name=l66 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 2020 770 0 0 {name=l67 sig_type=std_logic lab=vdd}
@@ -161,12 +161,12 @@ C {lab_pin.sym} 2480 1200 0 0 {name=l94 sig_type=std_logic lab=ctrl}
 C {lab_pin.sym} 2520 1230 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 1200 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {CM control input, wide for gm so the output common mode stays within 20 mV at fast speed} 2560 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MC2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MC2 l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l97 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 20 1570 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {CM mirror diode, turns the sign so the loop is negative; L 0.5u keeps its pole above 150 MHz} 60 1510 0 0 0.2 0.2 {}
+T {CM mirror diode, turns the sign so the loop is negative; L 0.4u, as MC3P, keeps its pole high} 60 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MN2P l=1.2u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l101 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 480 1600 0 0 {name=l102 sig_type=std_logic lab=xp}

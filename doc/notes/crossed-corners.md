@@ -85,3 +85,16 @@ The OTA with Cc into the fold nodes, 450 Ω in series and the 36/1.6 µm output 
 | settling error at 24 ns (mV, row ≤ 0.4) | 0.160 | 0.367 | 0.006 | 0.199 |
 
 X1 and X3 meet every row. X2 (fast process at 1.08 V and 85 C) misses the gain row by 6 dB and the phase margin by 2.6 degrees; X4 (typical process at 1.32 V and 85 C) misses the phase margin at fast speed by 1.8 degrees. The CMFB margin is 0.1 degree above its row at X2. An operating-point table of the ota_gain deck at X2, fast speed (run by hand from the deck that `signoff sim` wrote) shows the cause: the first-stage output sits at 0.351 V, the gate-source voltage of the output NMOS at a fast, hot corner, while the cascode bias puts the fold node at 0.246 V, so the NMOS fold cascode MCAP has 0.105 V across it against a saturation voltage of 0.166 V and sits in triode (gds 555 µS against 44 µS at slow). A cascode bias that follows the output NMOS's gate-source voltage (a replica of the output device in the vcas diode) would keep MCAP saturated at every corner; it was not tried yet. These misses are on the pending list. The whole circuit was not run at the crossings.
+
+## OTA after the crossed-corner rework
+
+With the output NMOS at 15/1.2 µm, Cc at 0.86 pF, the cascode bias diode at 0.4/0.5 µm and the common-mode mirror at L = 0.4 µm (note OTA gain and phase margin at the crossed corners, attempt 9n), one `signoff sim benches/crossed/crossed.toml ota_gain ota_loop cmfb_loop settling -j 3` run on the schematic gave, fast / low-power speed:
+
+| figure | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| ota_gain least gain (dB, row ≥ 66) | 67.0 / 71.1 | 67.1 / 67.3 | 75.8 / 76.4 | 71.2 / 71.3 |
+| ota_loop phase margin (deg, row ≥ 60) | 63.4 / 62.4 | 61.8 / 61.2 | 70.0 / 68.9 | 61.2 / 61.5 |
+| cmfb_loop phase margin (deg, row ≥ 45) | 48.3 / 54.1 | 50.9 / 55.2 | 61.9 / 61.4 | 55.6 / 56.6 |
+| settling error at 24 ns (mV, row ≤ 0.4) | 0.036 | 0.068 | 0.009 | 0.058 |
+
+Every crossing now meets every OTA row. An operating-point table of the ota_gain deck at X2, fast speed, puts the NMOS fold cascode 21 mV above its saturation voltage (62 mV below it before) and the fold sink 32 mV above. The whole circuit was not run at the crossings.

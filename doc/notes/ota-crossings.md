@@ -35,7 +35,8 @@ Gain in dB, phase margin in degrees (least over the two speeds unless a speed is
 | 9j | 9h, Cc 0.79 pF / 0.73 pF | – | – | 54.3 / 47.2 | 0.239 / 0.242 |
 | 9k | 9i, 540 Ω / 640 Ω; Cc 0.79 pF with 640 Ω | – | – | 62.4 / 63.5 / 59.7 | 0.422 / 0.470 / 0.349 |
 | 9l | 9i, cascode bias diode MRK 0.4/0.5 µm | 67.1 / 68.3 | 71.1 | 61.3 | – |
-| 9m | 9l with the output NMOS at 15/1.2 µm (taken, signoff) | 67.1 / 67.3 | 71.0 | 61.2 | see below |
+| 9m | 9l with the output NMOS at 15/1.2 µm (signoff) | 67.1 / 67.3 | 71.0 | 61.2 | 0.382 |
+| 9n | 9m with the common-mode mirror MC2, MC3P, MC3N at L = 0.4 µm (taken, signoff) | 67.1 / 67.3 | 71.0 | 61.2 | 0.352 |
 
 - A longer output NMOS (9b) gives the most gain, but its lower transition frequency costs 8 to 11 degrees at every corner.
 - A narrower output NMOS at the same or a shorter length raises xp (its gate-source voltage) by 50 to 90 mV at X2 and takes gate capacitance off xp, the node whose load sets the phase margin (note OTA and CMFB layout: checks that failed on the way, section Loop and settling of the extracted reworked OTA and core). The margin gained pays for a smaller Cc.
@@ -45,18 +46,22 @@ Gain in dB, phase margin in degrees (least over the two speeds unless a speed is
 
 A cascode bias derived from a replica of the output NMOS, as first proposed, was not built: a replica diode gives vcas ≈ xp + vgs of a second device, and the wanted difference (0.14 to 0.19 V over the corners, from the forced-vcas runs) is below any NMOS threshold in this process with the body at vss, so the second device would have to run deep in weak inversion at several hundred µm of width.
 
+9m met every OTA row at the eight corners except cmfb_loop at X1, fast speed: 43.97 degrees against 45 (47.0 with 8p). The smaller Cc lets the common-mode loop cross higher (46.6 MHz). Cc at 0.90 / 0.94 pF gave 45.2 / 46.4 degrees there, but the settling at slow_cold rose to 0.44 mV at 0.90 pF; a narrower common-mode input MC1 (6 µm with its replica MRC) gave 44.2 degrees. MC2 and MC3P/MC3N at L = 0.4 µm with W/L kept (9n) move the pole of the common-mode mirror up: 48.3 degrees at X1, and the settling at slow_cold fell to 0.352 mV.
+
 ## Operating point at X2, fast speed, after 9m
 
 xp 0.437 V, fp 0.254 V, vcas 0.555 V; the sink MLP has vds 0.254 V against 0.221 V (+0.032 V, gds 129 µS) and the cascode MCAP 0.184 V against 0.162 V (+0.021 V, gds 177 µS against 555 µS before). The top source MC4P keeps +0.050 V and the PMOS cascode MKP +0.092 V.
 
-## Result (9m, schematic)
+## Result (9n, schematic)
 
-`signoff sim benches/crossed/crossed.toml ota_gain ota_loop -j 3` (run folder runs/f_gl, not kept), fast / low-power speed:
+`signoff sim benches/crossed/crossed.toml ota_gain ota_loop cmfb_loop settling -j 3` (schematic; one run, 8 corners, both speeds), fast / low-power speed:
 
 | figure | typ | slow | slow_cold | fast | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|---|---|---|---|
-| ota_gain least gain (dB, row ≥ 66) | 73.0 / 73.7 | 69.4 / 71.0 | 75.3 / 78.4 | 75.6 / 76.6 | 67.1 / 71.1 | 67.1 / 67.3 | 75.8 / 76.5 | 71.2 / 71.3 |
-| ota_loop phase margin (deg, row ≥ 60) | 66.4 / 65.0 | 68.2 / 66.7 | 66.3 / 72.2 | 64.0 / 63.6 | 63.2 / 62.3 | 61.7 / 61.2 | 70.0 / 68.9 | 61.2 / 61.5 |
-| ota_loop unity-gain frequency (MHz) | 90.6 / 38.8 | 66.0 / 27.0 | 66.7 / 24.4 | 127.5 / 56.4 | 85.3 / 36.5 | 88.8 / 39.5 | 104.4 / 44.3 | 99.8 / 42.8 |
+| ota_gain least gain (dB, row ≥ 66) | 73.0 / 73.7 | 69.3 / 71.0 | 75.2 / 78.4 | 75.6 / 76.5 | 67.0 / 71.1 | 67.1 / 67.3 | 75.8 / 76.4 | 71.2 / 71.3 |
+| ota_loop phase margin (deg, row ≥ 60) | 66.4 / 65.0 | 68.4 / 66.7 | 66.2 / 73.2 | 64.0 / 63.6 | 63.4 / 62.4 | 61.8 / 61.2 | 70.0 / 68.9 | 61.2 / 61.5 |
+| ota_loop unity-gain frequency (MHz) | 90.6 / 38.7 | 66.2 / 27.0 | 66.4 / 24.8 | 127.4 / 56.4 | 85.6 / 36.5 | 88.8 / 39.5 | 104.4 / 44.3 | 99.8 / 42.7 |
+| cmfb_loop phase margin (deg, row ≥ 45) | 56.6 / 57.0 | 56.9 / 60.0 | 62.2 / 66.3 | 55.4 / 55.2 | 48.3 / 54.1 | 50.9 / 55.2 | 61.9 / 61.4 | 55.6 / 56.6 |
+| settling error at 24 ns, fast speed (mV, row ≤ 0.4) | 0.077 | 0.061 | 0.352 | 0.007 | 0.036 | 0.068 | 0.009 | 0.058 |
 
-The gain keeps 3.4 dB or more above the row at the locked corners and 1.1 dB at the crossings; the phase margin keeps 1.2 degrees at X2 and X4, short of the 62 degrees aimed at.
+Every row is met at every corner. The gain keeps 3.3 dB or more above the row at the locked corners and 1.0 dB at the crossings; the OTA phase margin keeps 1.2 degrees at X2 and X4, short of the 62 degrees aimed at; the settling at slow_cold keeps 0.05 mV, short of the 0.3 mV aimed at.

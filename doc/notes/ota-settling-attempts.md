@@ -68,3 +68,7 @@ After the fold sinks moved to L = 2 µm, the crossed corner X1 (slow process, 1.
 | 8p | output NMOS 36/1.6 µm, 450 Ω (taken) | 61.8 (61.2) | 0.345 | 66.7 |
 
 The larger output NMOS speeds the step at slow_cold, because its gate swings less for the same pull-down current, but its gate capacitance at the first-stage output costs phase margin at the fast corner; the resistor in series with Cc puts a left-half-plane zero near 340 MHz that gives it back. Attempt 8p meets the settling and phase-margin rows at the four locked corners and at X1. The gain row keeps only 0.7 dB of margin at slow, low power, against the 2 dB asked of the corners; a longer output NMOS or fold cascode would take it at the cost of the margins above.
+
+## After the crossed corners
+
+Attempt 8p missed the gain and phase-margin rows at the crossed corners X2 and X4. The note OTA gain and phase margin at the crossed corners records attempts 9a to 9n and their figures: the output NMOS is now 15/1.2 µm, Cc 0.86 pF with the same 450 Ω, the cascode bias diode 0.4/0.5 µm, and the common-mode mirror MC2, MC3P and MC3N at L = 0.4 µm. The settling at slow_cold, fast speed, stays the tightest row (0.35 mV against 0.4), and the phase margin at X4 and that settling still trade against each other.
