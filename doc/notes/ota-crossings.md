@@ -65,3 +65,13 @@ xp 0.437 V, fp 0.254 V, vcas 0.555 V; the sink MLP has vds 0.254 V against 0.221
 | settling error at 24 ns, fast speed (mV, row ≤ 0.4) | 0.077 | 0.061 | 0.352 | 0.007 | 0.036 | 0.068 | 0.009 | 0.058 |
 
 Every row is met at every corner. The gain keeps 3.3 dB or more above the row at the locked corners and 1.0 dB at the crossings; the OTA phase margin keeps 1.2 degrees at X2 and X4, short of the 62 degrees aimed at; the settling at slow_cold keeps 0.05 mV, short of the 0.3 mV aimed at.
+
+## Drawn OTA
+
+The placement table needed no change: the output NMOS is placed with all its fingers in one unit, so 5 fingers in place of 12 only shortened its units in the CASN row, and the compensation capacitors' row got lower. `make netlist layout` and `signoff run layout/leaves.toml --only drc,lvs` passed (OTA 25675 µm²). In `signoff extract layout/leaves.toml ota`, xp and xn carry 94.4 and 101.0 fF of wiring (106.4 and 114.0 fF with the 36 µm output NMOS), fp and fn 144.0 and 137.2 fF, outp and outn 64.3 and 69.5 fF.
+
+ota_loop at fast speed on the extraction (a scratch copy of the project in which the OTA's netlist is the extracted one, same ports; `signoff sim benches/crossed/crossed.toml ota_loop --at fast=1`), against the schematic: typ 60.2 (66.4), slow 63.0 (68.4), fast 57.2 (64.0) degrees. At slow_cold the deck's operating-point search ended with the outputs' common mode at 0.93 V instead of 0.6 V, so its 57.8 degrees is no figure; the 9m drawing (before the common-mode mirror change, which moved no schematic margin by more than 0.2 degree) gave 62.4 degrees there (66.3) with the common mode at 0.61 V. The drawn wiring still costs 4 to 7 degrees, and the fast corner misses 60 degrees, as the earlier drawings did: the margin has to come from shorter xp and xn wiring, or from a compensation sized with the extracted loads.
+
+## Planted fault
+
+`tests/faults/ota_miller_quarter.patch` now takes CCP and CCN from 24 to 12 µm square. The OTA's layout reads its sizes from the schematic's netlist, so the patch changes the drawing too once `make layout` runs after `make netlist`: on a patched copy the OTA shrank from 203.4 to 191.4 µm in height and LVS of `layout/leaves.toml` still matched. On a patched copy, `signoff sim signoff/flowcal_adc.toml ota_loop --corner typ` gave 31.8 / 26.3 degrees at fast / low-power speed (unity-gain frequency 150 / 66 MHz), so the row fails.

@@ -56,3 +56,7 @@ The reworked OTA (fold sinks 168/1 µm, carrying about 245 µA at typ) gave −1
 | 112/2 µm, vcas unchanged (taken) | 13.1 | 66.3 at slow, low power; 68.8 at fast speed |
 
 The sink diode MRL and the devices that copy the sink current into the top cascode bias (MNK) and the class-AB diode (MNBC) take the sink's channel length, so their ratios hold.
+
+## After the crossed-corner rework
+
+With the output NMOS at 15/1.2 µm, Cc 0.86 pF, the cascode bias diode at 0.4/0.5 µm and MC2, MC3P, MC3N at L = 0.4 µm (note OTA gain and phase margin at the crossed corners), `signoff sim signoff/flowcal_adc.toml ota_offset --corner typ --samples 30` on the schematic gave −13.54 / +13.71 mV at 3σ (sigma 4.54 mV, samples −7.66 to +8.42 mV), against ±15 mV.
