@@ -23,9 +23,9 @@ Gain in dB, phase margin in degrees (least over the two speeds unless a speed is
 
 | attempt | change from 8p | gain X2 fast / low power | gain slow, low power | phase margin X4 fast | settling slow_cold |
 |---|---|---|---|---|---|
-| 9a | vcas from an ideal source at the best level for each corner | 62.0 / 65.4 | 71.7 | 61.5 (with 9c) | not run |
+| 9a | vcas from an ideal source, best of a sweep (X2: 0.50 to 0.60 V; slow: 0.38 to 0.46 V) | 62.0 / not run | 70.3 | not run | not run |
 | 9b | output NMOS 24/2.4 µm (same gate area, W/L 10) | 68.3 / – | 68.3 | 50.0 | not run |
-| 9c | output NMOS 24/1.6 µm | 66.2 / 65.3 | 67.3 | 61.4 | 0.503 |
+| 9c | output NMOS 24/1.6 µm (with vcas forced, best: 66.4 at X2 fast, 65.4 at X2 low power, 71.7 at slow low power) | 66.2 / 65.3 | 67.3 | 61.4 | 0.503 |
 | 9d | output NMOS 18/1.6 µm | 67.7 / 67.1 | 67.6 | 62.9 | 0.577 |
 | 9e | 9c, Cc 0.94 pF | – | – | 56.5 | 0.220 |
 | 9f | 9c, Cc 0.975 pF, 540 Ω | – | – | 59.1 | 0.364 |
