@@ -77,7 +77,7 @@ check: test layout
 
 # The drawn core's own configuration: DRC, LVS, extraction and its rows on the extracted core
 CORE_CONFIG := signoff/mdac_core.toml
-CORE_JOBS ?= 3
+CORE_JOBS ?= 8
 check-core: netlist layout
 	signoff run $(CORE_CONFIG) -j $(CORE_JOBS)
 

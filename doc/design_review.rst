@@ -90,7 +90,7 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 13
      - Slow_cold, 300 mV step: the first-stage output falls to 0.05 V for 25 to 30 ns, because each folding branch carries 20 µA against 110 µA per input device, and the output rises on the fixed PMOS current. The residue misses by 64 mV.
      - serious
-     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Cc (1.05 pF with 450 Ω in series) now goes from each output into its fold node instead of the first-stage output, and the output NMOS is 36/1.6 µm. The settling bench gives 0.053 / 0.089 / 0.347 / 0.003 mV at typ / slow / slow_cold / fast.
+     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Cc (0.86 pF with 450 Ω in series) now goes from each output into its fold node instead of the first-stage output, and the output NMOS is 15/1.2 µm. With the switches' gates conducting at mid-rail (row 26) the settling bench gives 0.051 / 0.195 / 0.259 / 0.008 mV at typ / slow / slow_cold / fast in the clean-clone run.
      - settling bench at every corner
    * - 14
      - The beta multiplier gives 5.6 µA at slow_cold against 10.7 µA at typ, so every slewing current halves.
@@ -110,7 +110,7 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 17
      - The wake figure relies on CMFB charge held through power-down, which leakage removes in a long sleep.
      - serious
-     - The CMFB ties the outputs to vocm and ``ctrl`` to refn while ``pd`` is high, so the state at release is the same after any sleep. The wake bench starts from the supply ramp and ends 55 cycles after release, three conversions. At slow_cold its three codes with ideal words read 698, 700 and 708, so wake_time misses there (1415.3 ns) and is on the pending list.
+     - The CMFB ties the outputs to vocm and ``ctrl`` to refn while ``pd`` is high, so the state at release is the same after any sleep. The wake bench starts from the supply ramp and ends 55 cycles after release, three conversions. Its three codes read 702 at every corner and wake_time is 415.1 / 415.3 / 415.3 / 415.0 ns in the clean-clone run; the 698, 700 and 708 that it read at slow_cold before came from the switches' dead zone (row 26).
      - wake bench from the supply ramp at every corner
    * - 18
      - Whole-circuit benches drive ``clk`` from an ideal pulse.
@@ -130,12 +130,12 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 21
      - CI takes 460 CPU-minutes and 85 minutes on 8 cores.
      - serious
-     - The wake bench ends 55 cycles after release instead of 90, and each non-overlap delay of phase_gen is one long-channel inverter. A whole-circuit cycle still costs about 12 CPU-seconds (about 250 of its 280 time points fall within 3 ns of the clock edges); reltol 2e-3 and 5e-3 cut it by 21 and 43% but move the first residue by up to 125 µV against a run at 1e-4, and trtol and itl4 change nothing (``doc/notes/whole-circuit-run-time.md``). CI stays above 170 CPU-minutes.
+     - The wake bench ends 55 cycles after release instead of 90, and each non-overlap delay of phase_gen is one long-channel inverter. A whole-circuit cycle still costs about 12 CPU-seconds (about 250 of its 280 time points fall within 3 ns of the clock edges); reltol 2e-3 and 5e-3 cut it by 21 and 43% but move the first residue by up to 125 µV against a run at 1e-4, and trtol and itl4 change nothing (``doc/notes/whole-circuit-run-time.md``). CI stays above 170 CPU-minutes: the clean-clone run of commit 04fdcd6, with the drawn core's configuration added, took 437 CPU-minutes and 96 minutes on 8 cores.
      - pending list (ci_time, whole_circuit_tolerance)
    * - 22
      - The OTA benches load each output with about 1.45 pF, the stage with about 1.8 pF.
      - serious
-     - ota_gain, ota_loop and cmfb_loop now load each output with the sub-ADC mux, its 216 fF hold capacitor and the 30 fF output wire.
+     - ota_gain, ota_loop and cmfb_loop now load each output with the sub-ADC mux, its 216 fF hold capacitor and the 30 fF output wire, and ota_loop, cmfb_loop and ota_offset reach C1, C2 and the sampling bank through gates sized and tied as the stage's (row 26).
      - ota_gain, ota_loop, cmfb_loop at every corner and both speeds
    * - 23
      - Two calibration inputs 0.2 mV apart around the −Vref/4 threshold give codes 382 and 384.
@@ -150,5 +150,15 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 25
      - Crossed corners (slow process at 1.08 V and 85 C with bcs passives; fast at 1.08 V and 85 C; fast at 1.32 V and −40 C with wcs passives; typical at 1.32 V and 85 C).
      - minor
-     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. The OTA compensated into its fold nodes meets every row at X1 and X3; at X2 its gain is 60.1 dB and its phase margin 57.4 degrees, and at X4 its phase margin is 58.2 degrees at fast speed. The CMFB loop meets its row at every crossing. The whole circuit has not been run at the crossings.
+     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. At X2 the NMOS fold cascode had sat in triode (60.1 dB); the output NMOS is now 15/1.2 µm and the cascode bias diode shorter, so it keeps 21 mV above saturation and the gain is at least 67.0 dB at every crossing. With the stage's own gates on the outputs (row 26) the OTA's phase margin misses at X1 low power (59.98 degrees), X2 (58.4 / 59.8) and X4 fast speed (58.0), and the CMFB's at X1 fast speed (42.3 against 45); settling is met at every crossing (0.10 mV most). The whole circuit has not been run at the crossings.
      - benches/crossed, one run each outside CI; pending list (crossed_corners)
+   * - 26
+     - Wake and the four levels miss at slow_cold only (698, 700, 708; 5.38 LSB next to the thresholds).
+     - serious
+     - Found by saving the stage's inner nodes in the wake deck at slow_cold: bank B's C2 bottom plate ended its sampling phase 11 mV short of the output, because the bottom-plate transmission gates were nearly off at mid-rail (19.4 kΩ at 0.55 V for a 4/8 µm gate, ss, 1.08 V, −40 C), so each sample carried the previous cycle's level and the calibration words moved (K1 0.9954 for bank A). Each gate's PMOS now has its n-well on its own bottom plate (5.2 kΩ), and C1's mid-level gates are 6/12 µm; the layout draws a well island per gate tied to its plate. ``doc/notes/switch-dead-zone.md``.
+     - wake and convert_corners at slow_cold; layout/leaves.toml and signoff/mdac_core.toml LVS
+   * - 27
+     - The MDAC core is drawn but no configuration signs it off extracted.
+     - serious
+     - ``signoff/mdac_core.toml`` (kind analog) checks the core's DRC and LVS, extracts it (capacitance only) and runs settling, core_ota_gain and core_ota_loop on the extraction, with the OTA's outputs brought out on pins of their own. Its planted fault (a C1 unit wired to the C2 bus) is caught by LVS. The models configuration still simulates the schematic core, because the extracted core doubles the whole-circuit cost.
+     - make check (both configurations); pending list (drawn_core)

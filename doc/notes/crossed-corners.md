@@ -98,3 +98,16 @@ With the output NMOS at 15/1.2 µm, Cc at 0.86 pF, the cascode bias diode at 0.4
 | settling error at 24 ns (mV, row ≤ 0.4) | 0.036 | 0.068 | 0.009 | 0.058 |
 
 Every crossing now meets every OTA row. An operating-point table of the ota_gain deck at X2, fast speed, puts the NMOS fold cascode 21 mV above its saturation voltage (62 mV below it before) and the fold sink 32 mV above. The whole circuit was not run at the crossings.
+
+## With the stage's own gates on the outputs
+
+The bottom-plate gates then got their PMOS wells on their bottom plates (note on the switch dead zone at slow_cold), and ota_loop, cmfb_loop and ota_offset now load the outputs through gates sized and tied as the stage's: the C1 gate 8/16 µm in the loop, C2 to the DAC level through the 6/12 µm mid gate, and the sampling bank's C1 and C2 through their own 8/16 and 4/8 µm gates. The same OTA, run once at each crossing (`signoff sim benches/crossed/crossed.toml ota_loop cmfb_loop settling ota_gain --corner X1,X2,X3,X4 -j 6`, schematic, folder outside the repository), gave, fast / low-power speed:
+
+| figure | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| ota_gain least gain (dB, row ≥ 66) | 67.0 / 71.1 | 67.1 / 67.3 | 75.8 / 76.4 | 71.2 / 71.3 |
+| ota_loop phase margin (deg, row ≥ 60) | 60.2 / **59.98** | **58.4 / 59.8** | 67.5 / 68.2 | **58.0** / 60.3 |
+| cmfb_loop phase margin (deg, row ≥ 45) | **42.3** / 50.3 | 48.8 / 53.7 | 59.9 / 60.1 | 53.9 / 55.4 |
+| settling error at 24 ns (mV, row ≤ 0.4) | 0.102 | 0.081 | 0.000 | 0.052 |
+
+The gates that now conduct at mid-rail take 2 to 4 degrees of the OTA's margin and up to 6 of the CMFB's at the hot crossings. The OTA's phase margin misses at X1 (low power), X2 and X4 (fast speed), and the CMFB's at X1, fast speed; these are on the pending list. At the four locked corners the same benches meet their rows (the README's table).

@@ -65,3 +65,7 @@ The wake bench now ends 55 cycles after release (3.06 µs) instead of 90, with t
 ## With the extracted core
 
 With the MDAC core simulated from its extraction (capacitance only, about 1400 wiring capacitors), the first 1 µs of the convert bench at typ (20 clock cycles, from the supply ramp) took 378 s of CPU time against 188 s with the schematics: 18.9 against 9.4 s per clock cycle, a factor of 2.0 (`signoff sim` of scratch copies of the models configuration with the deck cut at 1 µs, one thread a run). At that rate the 15.8 µs convert run would take about 170 CPU-minutes instead of 85.
+
+## Clean-clone run with the drawn core's configuration
+
+The clean-clone `.ci/run` of commit 04fdcd6 (8 cores, an empty HOME, beside the shared documents) took 437 CPU-minutes and 96 minutes of wall time: the models configuration's spec benches 4476 s of wall time, its fault 76 s, the drawn core's configuration 1127 s at -j 3 (about 52 CPU-minutes) and 18 s for its fault. The whole-circuit benches cost as before (about 60 CPU-minutes for convert, 43 to 47 a corner for convert_corners); the switch change (wells on the bottom plates) did not change the cost of a cycle measurably. `make check` now runs the core's configuration at -j 8, which cuts its wall time and not its CPU time.
