@@ -111,7 +111,7 @@ The drawn OTA loses 3.3 to 4.7 degrees at fast speed and misses the 60 degree bo
 
 ### The core's own configuration
 
-`signoff run signoff/mdac_core.toml -j 3` on this commit (run folder `build/signoff/mdac_core`; extracted core, capacitance only; the blocks around the core from their schematics) ended SIGNOFF FAIL: DRC (no violation), LVS (241 devices and 39 ports, with the OTA's outputs on pins of their own), extraction (3240.5 fF of wiring, 94430 um2) and the planted fault (caught by LVS: C1 of 247.34 um2 and C2 of 412.23 um2 in each bank and side) passed; two of its rows miss. Fast / low-power speed where the row has both:
+`signoff run signoff/mdac_core.toml -j 3` on the core as it was before the switch gates' wells moved onto the bottom plates and before the OTA's crossed-corner rework (run folder `build/signoff/mdac_core`; extracted core, capacitance only; the blocks around the core from their schematics) ended SIGNOFF FAIL: DRC (no violation), LVS (241 devices and 39 ports, with the OTA's outputs on pins of their own), extraction (3240.5 fF of wiring, 94430 um2) and the planted fault (caught by LVS: C1 of 247.34 um2 and C2 of 412.23 um2 in each bank and side) passed; two of its rows miss. Fast / low-power speed where the row has both:
 
 | corner | residue settling at 24 ns, mV (at most 0.4) | OTA DC gain, dB (at least 66) | OTA phase margin, deg (at least 60) | unity-gain frequency, MHz |
 |---|---|---|---|---|
@@ -121,5 +121,7 @@ The drawn OTA loses 3.3 to 4.7 degrees at fast speed and misses the 60 degree bo
 | fast | 0.1986 | 75.32 / 72.13 | 53.45 / 55.07 | 94.4 / 41.2 |
 
 The schematic gives 0.053, 0.089, 0.347 and 0.003 mV of settling error, the same DC gain, and 64.4 / 64.3, 66.7 / 66.1, 67.6 / 72.2 and 61.8 / 62.4 degrees in the ota_loop deck. The core's loop bench gives 6.7 to 8.8 degrees less than the ota_loop deck at either speed; the difference holds the drawn wiring of the OTA and the core and the real network in place of the deck's estimates (feedback factor 0.393 against 0.405 at typ, fast speed). The lightly damped loop rings through the 24 ns sample at slow_cold (`doc/notes/layout-core-configuration.md`). The run took 19.8 minutes of wall time and 51.9 CPU-minutes (user and system time of `signoff run` and its children, `/usr/bin/time`); each ngspice run, one thread, took 3.6 to 4.3 minutes for the settling deck at a corner, 1.0 to 2.3 for the gain deck at a corner and speed and 2.3 to 4.8 for the loop deck, and the checks and the fault about 1 minute in all.
+
+With the wells on the bottom plates and the reworked OTA (output NMOS 15 / 1.2 um, Cc 0.86 pF), the clean-clone `.ci/run` of commit 04fdcd6 gave on the extracted core: settling 0.228, 1.140, 1.959 and 0.064 mV (typ, slow, slow_cold, fast; missed at slow and slow_cold), OTA DC gain 73.0 / 73.7, 69.3 / 70.9, 75.2 / 78.4 and 75.6 / 76.5 dB (met), and OTA phase margin 54.4 / 54.6, 57.4 / 56.5, 64.3 / 63.1 and 52.3 / 53.3 degrees (missed at typ, slow and fast), against 61.1 to 73.2 degrees and at most 0.259 mV on the schematic.
 
 Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics; the core's own configuration runs the settling, OTA gain and OTA loop benches on it); a phase margin of 60 degrees on the extracted core, and its settling at slow_cold; a compact core (the OTA is 133 x 207 um and the core 93889 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
