@@ -109,7 +109,7 @@ The clean-clone `.ci/run` of commit 04fdcd6 (a fresh `git clone` beside the shar
 
 ## Using the project
 
-You need the tools of the machine image: xschem, ngspice 45 with d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
+You need the tools of the machine image: xschem, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen and KLayout (for the layout and the drawn core's configuration), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
