@@ -35,8 +35,8 @@ namespace eval mdac::sw {
     variable xjog 75.0
     # Drive inverters: P centre of the lowest, and pitch
     variable yinv 66.7
-    # Space between n-wells at different potentials (NW.b1), and a well's enclosure of P+ (NW.c)
-    variable nwsp 1.8
+    # A well's enclosure of P+ (NW.c); the rows and inverters above keep wells at different
+    # potentials 1.8 um apart (NW.b1), which the kit's DRC checks
     variable nwenc 0.31
     variable pinv 3.0
 }
@@ -178,7 +178,7 @@ proc mdac::sw::srcx {fn side cx} {
 proc mdac::mdac_switches {} {
     namespace upvar ::mdac::sw axis axis rows rows bus bus tops tops cols cols \
         xr xr ytop ytop ybot ybot vss vss vdd vdd xjog xjog yinv yinv pinv pinv \
-        nwsp nwsp nwenc nwenc
+        nwenc nwenc
     mdac::start mdac_switches
 
     # Rails
@@ -321,19 +321,6 @@ proc mdac::mdac_switches {} {
     mdac::sw::vline $xv [expr {$axis - 0.15}] [expr {$yr + 0.25}]
     mdac::sw::m1to3 [expr {$xv + 0.12}] $yr
     mdac::sw::tap3 $xv $yr
-    # The wells keep the space between wells at different potentials: every island
-    # (taken at the widest fingers, 4 um), the reset's well and the inverters' well
-    set wells [list [list [expr {$axis - 1.0 - $nwenc}] [expr {$axis + 1.0 + $nwenc}]] \
-        [list [expr {$yinv - 1.0 - $nwenc}] 78.1]]
-    foreach {row bank b y side} $rows {
-        lappend wells [list [expr {$y - 2.0 - $nwenc}] [expr {$y + 2.0 + $nwenc}]]
-    }
-    set wells [lsort -real -index 0 $wells]
-    for {set k 1} {$k < [llength $wells]} {incr k} {
-        set lo [lindex $wells $k 0]
-        set hi [lindex $wells [expr {$k - 1}] 1]
-        if {$lo - $hi < $nwsp - 1e-6} {error "n-wells at $hi and $lo closer than $nwsp um"}
-    }
     set xph1b [expr {$cx + 12.6}]
     mdac::sw::vline $xph1b [expr {$axis + 1.0}] $ytop
     mdac::pin ph1b m4 $xph1b [expr {$ytop - 0.5}] [expr {$xph1b + 0.24}] $ytop
