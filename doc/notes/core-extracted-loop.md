@@ -1,0 +1,56 @@
+# Settling and phase margin of the extracted core
+
+## What failed
+
+In the clean-clone run of commit 04fdcd6 the drawn core's configuration (`signoff/mdac_core.toml`, capacitance-only extraction) gave an OTA phase margin of 54.4 / 54.6, 57.4 / 56.5, 64.3 / 63.1 and 52.3 / 53.3 degrees (typ, slow, slow_cold, fast; fast / low-power speed) against 60, and a residue settling error of 0.228, 1.140, 1.959 and 0.064 mV against 0.4. The schematic gave 61.1 to 73.2 degrees and 0.008 to 0.259 mV with Cc = 0.86 pF.
+
+## Where the phase went
+
+Copies of the core_ota_loop deck that `signoff sim signoff/mdac_core.toml core_ota_loop --corner typ` wrote (fast speed), run by hand on one thread with the wiring capacitors of a group of nets set to zero in the extracted netlist (coupling capacitors to any other net included):
+
+| wiring removed | phase margin (deg) | unity gain (MHz) |
+|---|---|---|
+| none (extracted as drawn) | 54.35 | 83.1 |
+| every wiring capacitor | 62.95 | 96.8 |
+| first-stage outputs xp, xn (106 and 114 fF) | 58.85 | 87.6 |
+| fold nodes fp, fn (148 and 140 fF) | 55.87 | 83.0 |
+| OTA bias nets (vbn, vcas, vcasp, vbc, tail, cmd and others) | 55.96 | 85.4 |
+| class-AB gates and output-side nets (tp, tn, gcp, gcn, rcp, rcn) | 55.46 | 84.9 |
+| core outputs | 54.83 | 83.4 |
+| summing nodes | 53.58 | 86.5 |
+
+With every wiring capacitor removed the extracted loop gives the schematic's 62.9 degrees, so the devices are drawn as the schematic has them and the loss is the wiring. No single net holds it: the first-stage outputs take about half (4.5 degrees), and the rest is spread over the fold nodes, the bias nets and the output stage. The largest single couplings on xp are to its fold node fp (16.4 fF, which bypasses the cascode), to vss (16.1 fF), to the OTA's output (14.0 fF, kept beside it on purpose, see the OTA layout note) and to vbn (11.8 fF).
+
+## Attempts
+
+Every figure below is from copies of the `signoff sim` decks of the drawn core's configuration, run by hand, with the compensation capacitors CCP and CCN (and, where named, another device) changed in the extracted netlist, or from copies of the models configuration's decks with the same change in the schematic netlist. Settling is the error at 24 ns, fast speed; the signed figure is v24 - vfinal.
+
+### 1. Compensation capacitor
+
+| Cc (pF, square side) | extracted PM typ / fast (deg) | extracted settling slow / slow_cold (mV) | schematic settling slow_cold, signed (mV) | schematic PM fast (deg) |
+|---|---|---|---|---|
+| 0.86 (24 µm, as drawn) | 54.4 / 52.3 | 1.140 / 1.959 | +0.259 | 61.1 |
+| 1.01 (26 µm) | 61.0 / 59.8 | – / 1.486 | – | – |
+| 1.09 (27 µm) | – / 63.4 | 0.536 / 1.350 | +0.368 | 73.0 |
+| 1.17 (28 µm) | 67.2 / 66.8 | 0.478 / 1.245 | +0.353 | 76.3 |
+| 1.34 (30 µm) | – | 0.423 / 1.011 | +0.154 | 81.9 |
+| 1.43 (31 µm) | – | 0.359 / 0.818 | −0.076 | – |
+| 1.53 (32 µm) | – | 0.229 / 0.537 | −0.416 | – |
+
+A larger Cc lowers the crossover and raises the margin at every corner. The extracted step at slow and slow_cold overshoots less, and its error at 24 ns falls with Cc. The schematic step at slow_cold moves the other way: its error changes sign between 30 and 31 µm and misses the row again at 32 µm, where the step is no longer complete at 24 ns. 31 µm (1.43 pF) is taken: it meets the phase margin on the extracted core and the settling at slow on it, and keeps the schematic at slow_cold within 0.08 mV. The settling on the extracted core at slow_cold stays above the row (0.818 mV).
+
+### 2. Series resistor with Cc
+
+With Cc = 1.09 pF, the series resistor RCP/RCN at 260 Ω (2 µm) or 65 Ω (0.5 µm) instead of 450 Ω: extracted settling at slow_cold 1.347 / 1.285 mV (1.350 with 450 Ω), and the extracted phase margin at fast, fast speed, 60.8 / 57.5 degrees (63.4 with 450 Ω). A longer resistor (640 Ω, 900 Ω, 1.3 kΩ with Cc = 0.86 pF) gave 55.8 / 56.6 / 54.4 degrees at typ: the zero then falls below the crossover and moves it up. The resistor stays at 450 Ω.
+
+### 3. Class-AB gate resistor
+
+With Cc = 1.09 pF, the class-AB gate's DC path RHP/RHN (rhigh 0.5 µm wide, 50 µm long, about 150 kΩ, 45 ns with the coupling capacitor) at 5, 12 and 200 µm: extracted settling at slow_cold 3.21, 1.70 and 1.71 mV (1.35 at 50 µm); phase margin at fast 64.8 / 64.0 / 63.1 degrees. The resistor stays at 50 µm.
+
+## What the extracted step does at slow_cold
+
+Inner nodes saved in a copy of the extracted settling deck at slow_cold (Cc = 1.09 pF): the first-stage output xp falls to 0.19 V and slews for about 6 ns, the residue then overshoots its final value by 19 mV at 10 to 12 ns, and from 16 to 24 ns it sits 1.0 to 1.6 mV above it before it decays by 30 ns. Over the same 16 to 24 ns the output common mode falls from 0.634 to 0.605 V (final 0.611 V), the summing-node common mode from 0.278 to 0.264 V, the CMFB control from 0.423 to 0.406 V, and the class-AB gate of the rising side (gcp) from 22 to 13 mV above its final level while the other side's moves by 7 mV. The tail is the recovery of the common-mode loop and of the class-AB gates after the large-signal overshoot, seen differentially through the asymmetry of the two halves at a 300 mV differential output. With every wiring capacitor removed the same deck gives 0.344 mV; the wiring of the bottom plates alone is worth 0.40 mV of the 1.35, the OTA's internal nets 0.63 mV, the common-mode nets 0.33 mV, the outputs 0.25 mV and the summing nodes nothing measurable. Zeroing the couplings that are not mirrored between the two halves (ota_outn to the common-mode mirror node cmd 12.1 fF, ota_outp to the class-AB gate gcp 15.8 fF, the summing nodes to the tail, vbc, vcasp and ibias) gave 1.18 mV.
+
+## Result
+
+Cc = 1.43 pF is in the schematic and the layout (the layout reads its sizes from the schematic's netlist). The run that gives the figures of the README is named there. The extracted core's settling row stays missed at slow_cold, on the pending list with its best figure, after the three attempts above; what is left is the slow-corner bias current (half of typical at slow_cold; note Residue settling at the slow corners, three attempts) and the common-mode recovery after the large-signal overshoot.
