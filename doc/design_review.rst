@@ -90,7 +90,7 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 13
      - Slow_cold, 300 mV step: the first-stage output falls to 0.05 V for 25 to 30 ns, because each folding branch carries 20 µA against 110 µA per input device, and the output rises on the fixed PMOS current. The residue misses by 64 mV.
      - serious
-     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Cc (0.86 pF with 450 Ω in series, 1.43 pF since row 28) now goes from each output into its fold node instead of the first-stage output, and the output NMOS is 15/1.2 µm. With the switches' gates conducting at mid-rail (row 26) the settling bench gives 0.051 / 0.195 / 0.259 / 0.008 mV at typ / slow / slow_cold / fast in the clean-clone run.
+     - Fold sinks carry more than the whole tail, so each branch keeps 130 µA. Both sides of the first-stage output are cascoded. The output PMOS has a class-AB part driven from its own side through a capacitor refreshed in phase 1. Cc (0.86 pF with 450 Ω in series) now goes from each output into its fold node instead of the first-stage output, and the output NMOS is 15/1.2 µm. With the switches' gates conducting at mid-rail (row 26) the settling bench gives 0.051 / 0.195 / 0.259 / 0.008 mV at typ / slow / slow_cold / fast in the clean-clone run.
      - settling bench at every corner
    * - 14
      - The beta multiplier gives 5.6 µA at slow_cold against 10.7 µA at typ, so every slewing current halves.
@@ -150,8 +150,8 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
    * - 25
      - Crossed corners (slow process at 1.08 V and 85 C with bcs passives; fast at 1.08 V and 85 C; fast at 1.32 V and −40 C with wcs passives; typical at 1.32 V and 85 C).
      - minor
-     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. At X2 the NMOS fold cascode had sat in triode (60.1 dB); the output NMOS is now 15/1.2 µm and the cascode bias diode shorter, so it keeps 21 mV above saturation and the gain is at least 67.0 dB at every crossing. With the stage's own gates on the outputs (row 26) the OTA's phase margin had missed at X1 low power (59.98 degrees), X2 (58.4 / 59.8) and X4 fast speed (58.0), and the CMFB's at X1 fast speed (42.3 against 45). With Cc at 1.43 pF (row 28) every OTA and CMFB row is met at every crossing: phase margin 75.9 degrees least, CMFB 60.7, settling 0.070 mV most. The whole circuit has not been run at the crossings.
-     - benches/crossed, one run each outside CI (``doc/notes/crossed-corners.md``)
+     - bias_gen, the comparator with the ladder, the bootstrapped switch and phase_gen were run at each crossing and work there. At X2 the NMOS fold cascode had sat in triode (60.1 dB); the output NMOS is now 15/1.2 µm and the cascode bias diode shorter, so it keeps 21 mV above saturation and the gain is at least 67.0 dB at every crossing. With the stage's own gates on the outputs (row 26) the OTA's phase margin misses at X1 low power (59.98 degrees), X2 (58.4 / 59.8) and X4 fast speed (58.0), and the CMFB's at X1 fast speed (42.3 against 45); settling is met at every crossing (0.10 mV most). The whole circuit has not been run at the crossings.
+     - benches/crossed, one run each outside CI; pending list (crossed_corners)
    * - 26
      - Wake and the four levels miss at slow_cold only (698, 700, 708; 5.38 LSB next to the thresholds).
      - serious
@@ -162,8 +162,3 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
      - serious
      - ``signoff/mdac_core.toml`` (kind analog) checks the core's DRC and LVS, extracts it (capacitance only) and runs settling, core_ota_gain and core_ota_loop on the extraction, with the OTA's outputs brought out on pins of their own. Its planted fault (a C1 unit wired to the C2 bus) is caught by LVS. The models configuration still simulates the schematic core, because the extracted core doubles the whole-circuit cost.
      - make check (both configurations); pending list (drawn_core)
-   * - 28
-     - On the extracted core the OTA loop has 52 to 57 degrees of phase margin at typ, slow and fast, and the settling step misses at slow (1.14 mV) and slow_cold (1.96 mV).
-     - serious
-     - With every wiring capacitor of the extraction set to zero the loop deck gives the schematic's 62.9 degrees at typ; the first-stage outputs' wiring takes about half the loss and the rest is spread over the fold nodes, bias nets and output stage. Cc is now 1.43 pF: the extracted core meets gain and phase margin at every corner (73.4 degrees least) and settling at typ, slow and fast (0.365 mV at slow); the schematic keeps 79.4 degrees and 0.076 mV at slow_cold. The extracted settling at slow_cold stays at 0.825 mV after three recorded attempts (Cc, its series resistor, the class-AB gate resistor): a tail of about 1 mV while the common-mode loop and the class-AB gates recover from the overshoot. ``doc/notes/core-extracted-loop.md``.
-     - signoff/mdac_core.toml (settling, core_ota_gain, core_ota_loop); ota_loop, cmfb_loop, settling at the four corners and the crossings; pending list (mdac_core:spec:residue_settling)

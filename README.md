@@ -21,7 +21,7 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 | cell | view | contents |
 |---|---|---|
-| ota | xschem | two-stage OTA, PMOS input pair into a folded cascode, class-AB output driven through a capacitor refreshed in phase 1, compensation capacitors (1.43 pF, with a series resistor) from each output into its fold node |
+| ota | xschem | two-stage OTA, PMOS input pair into a folded cascode, class-AB output driven through a capacitor refreshed in phase 1, compensation capacitors (0.86 pF, with a series resistor) from each output into its fold node |
 | cmfb | xschem | switched-capacitor common-mode feedback, outputs and control tied to the references in power-down |
 | bias_gen | xschem | beta multiplier with start-up and power-down, speed-scaled bias, summing-node common mode vcms from a flipped-voltage follower |
 | cap_array | xschem | banks A and B, C1 and C2 of 500 fF per side, four 125 fF cap_cmim units each |
@@ -35,14 +35,14 @@ One fully differential 1.5-bit flip-around MDAC is reused for every bit. Two cap
 
 ## Results
 
-One change since the last landed figures: the OTA's compensation capacitors are 1.43 pF (31 µm square) instead of 0.86 pF. The drawn core's extracted loop had 52 to 57 degrees of phase margin at typ, slow and fast, and its settling step missed at slow and slow_cold; a sweep of Cc on the extracted core and on the schematic, with two other attempts, is in `doc/notes/core-extracted-loop.md`. Figures of the OTA, CMFB and settling rows, schematic and extracted, are from `signoff sim` and `signoff run signoff/mdac_core.toml` of this design before its clean-clone run; the other figures are from the clean-clone `.ci/run` of commit 04fdcd6 that the run-time section describes, whose circuit differs from this one only in Cc. The model is not built yet.
+Two changes since the last landed figures. The bottom-plate transmission gates of the switches were nearly off at mid-rail at slow_cold (both devices near threshold at 1.08 V, and the PMOS with 0.5 V of body bias), so a bank sampled a residue that still carried the previous cycle's; that was the cause of the wake and four-level misses there. Each gate's PMOS now has its n-well on its own bottom plate (`doc/notes/switch-dead-zone.md`). The OTA benches now load the outputs through gates sized and tied as the stage's, and the OTA was reworked for the crossed corners: output NMOS 15/1.2 µm, Cc 0.86 pF, a shorter cascode bias diode and a shorter common-mode mirror (`doc/notes/ota-crossings.md`). Every figure in the table below is from the schematic (leaf cells with estimated wire loads) unless its row says extracted, from the clean-clone `.ci/run` of commit 04fdcd6 that the run-time section describes (`build/signoff/flowcal_adc/` and `build/signoff/mdac_core/` of that clone). The model is not built yet.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
 | OTA DC gain, fast / low power (dB) | ≥ 66 | 73.0 / 73.7 | 69.3 / 71.0 | 75.2 / 78.4 | 75.6 / 76.5 | met, 3.3 dB of margin at slow, fast speed |
-| OTA phase margin, fast / low power (deg) | ≥ 60 | 83.1 / 79.8 | 82.4 / 79.4 | 86.6 / 82.9 | 84.2 / 80.4 | met |
-| CMFB phase margin, fast / low power (deg) | ≥ 45 | 72.3 / 74.6 | 70.3 / 76.3 | 71.7 / 79.1 | 73.0 / 73.1 | met |
-| residue settling at 24 ns (mV) | ≤ 0.4 | 0.019 | 0.027 | 0.076 | 0.010 | met |
+| OTA phase margin, fast / low power (deg) | ≥ 60 | 62.9 / 63.6 | 65.5 / 65.0 | 73.2 / 71.4 | 61.1 / 62.5 | met |
+| CMFB phase margin, fast / low power (deg) | ≥ 45 | 53.1 / 54.9 | 51.1 / 56.6 | 51.7 / 58.9 | 53.2 / 53.6 | met |
+| residue settling at 24 ns (mV) | ≤ 0.4 | 0.051 | 0.195 | 0.259 | 0.008 | met |
 | bias start-up (ns) | ≤ 300 | 15.9 | 18.8 | 18.0 | 12.9 | met |
 | release to first valid conversion (ns) | ≤ 500 | 415.1 | 415.3 | 415.3 | 415.0 | met (was 1415.3 at slow_cold) |
 | comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | met |
@@ -51,25 +51,25 @@ One change since the last landed figures: the OTA's compensation capacitors are 
 | four levels after calibration, whole circuit (LSB) | ≤ 2 | 1.304 | 0.616 | 1.616 | 1.304 | met (was 5.384 at slow_cold); at slow_cold −1.62 / +1.62 LSB at ∓75.22 mV, −1.30 / +1.30 LSB at the ends |
 | residue change for a word 10 ns late in phase 1 (µV) | ≤ 50 | 0.1 | 5.8 | 4.6 | 0.1 | project row, met |
 | residue offset, mean ± 3σ of 30 samples at typ (mV) | ± 15 | −13.60 / +13.77 | | | | project row, met |
-| residue settling at 24 ns, extracted core (mV) | ≤ 0.4 | 0.007 | 0.365 | 0.825 | 0.006 | extracted; missed at slow_cold |
+| residue settling at 24 ns, extracted core (mV) | ≤ 0.4 | 0.228 | 1.140 | 1.959 | 0.064 | extracted; missed at slow and slow_cold |
 | OTA DC gain in the extracted core, fast / low power (dB) | ≥ 66 | 73.0 / 73.7 | 69.3 / 70.9 | 75.2 / 78.4 | 75.6 / 76.5 | extracted; met |
-| OTA phase margin in the extracted core, fast / low power (deg) | ≥ 60 | 75.2 / 73.7 | 74.9 / 73.4 | 79.7 / 77.6 | 75.8 / 74.1 | extracted; met |
+| OTA phase margin in the extracted core, fast / low power (deg) | ≥ 60 | 54.4 / 54.6 | 57.4 / 56.5 | 64.3 / 63.1 | 52.3 / 53.3 | extracted; missed at typ, slow and fast |
 | SNDR after calibration, model (dB) | ≥ 56 | | | | | model not built |
 | model agreement with the transistors (mV) | ≤ 0.6 | | | | | model not built |
 
 The last three rows before the model's are the drawn core's own configuration (`signoff/mdac_core.toml`): the core's layout extracted with capacitance only, the blocks around it from their schematics; their limits are the project's own copies of the specification's.
 
-The OTA benches set a 1 TΩ shunt on every node, so the inner plates of the switched capacitors have a DC level and the operating points converge as DC solutions. ota_loop, cmfb_loop and ota_offset load the outputs as the stage does: C1 through its 8/16 µm gate in the loop, C2 to the DAC level through the 6/12 µm mid gate, the sampling bank's C1 and C2 through their own 8/16 and 4/8 µm gates, each PMOS with its well on its plate, and the sub-ADC's mux and hold capacitors. With the gates as before (wells at vdd, 4/8 µm) the same OTA bench had given 3 to 4 degrees more, because the gates' resistance at mid-rail had isolated the sampling bank (`doc/notes/switch-dead-zone.md`). The planted fault (the compensation capacitors at half their side, a quarter of their area) takes the phase margin to 31.0 / 29.9 degrees at typ in `signoff sim` of the ota_loop deck on a patched copy; its build remakes the netlists and the layout, which reads its sizes from them. `signoff/pending` lists every row that is not met, with its reason.
+The OTA benches set a 1 TΩ shunt on every node, so the inner plates of the switched capacitors have a DC level and the operating points converge as DC solutions. ota_loop, cmfb_loop and ota_offset load the outputs as the stage does: C1 through its 8/16 µm gate in the loop, C2 to the DAC level through the 6/12 µm mid gate, the sampling bank's C1 and C2 through their own 8/16 and 4/8 µm gates, each PMOS with its well on its plate, and the sub-ADC's mux and hold capacitors. With the gates as before (wells at vdd, 4/8 µm) the same OTA bench had given 3 to 4 degrees more, because the gates' resistance at mid-rail had isolated the sampling bank (`doc/notes/switch-dead-zone.md`). The planted fault (the compensation capacitors at half their side, a quarter of their area) takes the phase margin to 20.7 / 18.2 degrees at typ in `signoff sim` of the ota_loop deck on a patched copy; its build remakes the netlists and the layout, which reads its sizes from them. `signoff/pending` lists every row that is not met, with its reason.
 
 The wake bench converts a steady input at 0.37 Vref with ideal words; its three conversions after release read 702 at every corner. Before the switch change they read 698, 700 and 708 at slow_cold: a saved-node run showed bank B's C2 bottom plate 11 mV short of the output at the end of the sampling phase, and a DC sweep gave the C2 gate 19.4 kΩ at 0.55 V there (5.2 kΩ with the PMOS well on the plate). The same fault had moved the slow_cold calibration words (K1 = 0.9954, K2 = 0.9976 for bank A, against 1.0000 and 1.0002 after the change) and made the four-level run miss next to the thresholds (5.38 LSB).
 
-bias_gen, the comparator, the bootstrapped switch and phase_gen were run once each at four crossed corners outside CI (`benches/crossed/`, `doc/notes/crossed-corners.md`), and meet their rows there. With Cc at 1.43 pF the OTA and CMFB benches, with the stage's gates on the outputs, meet every row at every crossing (`signoff sim benches/crossed/crossed.toml`, schematic): OTA phase margin 75.9 degrees least (X1, low power), CMFB phase margin 60.7 least (X1, fast speed), settling 0.070 mV most (X1); the gain, which Cc does not move, was 67.0 dB least (X1) in the run with Cc at 1.09 pF. With Cc at 0.86 pF the OTA's margin had missed at X1, X2 and X4 (58.0 to 59.98 degrees) and the CMFB's at X1 (42.3). The whole circuit has not been run at the crossings.
+bias_gen, the comparator, the bootstrapped switch and phase_gen were run once each at four crossed corners outside CI (`benches/crossed/`, `doc/notes/crossed-corners.md`), and meet their rows there. The OTA and CMFB benches, with the stage's gates on the outputs, meet the gain (67.0 dB least, at X1) and settling (0.10 mV most) rows at every crossing, but the OTA's phase margin misses at X1 low power (59.98 degrees), X2 (fast process, 1.08 V, 85 C: 58.4 / 59.8) and X4 (typical process, 1.32 V, 85 C: 58.0 at fast speed), and the CMFB's at X1 (slow process, 1.08 V, 85 C, bcs passives: 42.3 at fast speed). These are on the pending list. The whole circuit has not been run at the crossings.
 
 ### Drawn core
 
 ![MDAC core layout](doc/layout_mdac_core.png)
 
-The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn in Magic Tcl (`make layout`, `layout/README.md`). The core has a configuration of its own, `signoff/mdac_core.toml` (kind analog, its own copy of the four corners and of the settling, gain and phase-margin limits), which `make check` runs after the models configuration: the kit's KLayout DRC, LVS against the core's netlist and the leaves' netlists, capacitance-only extraction, and three rows whose benches simulate the extracted core with the blocks around it from their schematics. The core brings the OTA's outputs out on pins of their own (`ota_outp`, `ota_outn`), which `flowcal_adc_analog` joins to the core's outputs, so core_ota_loop opens the loop between them with the stage's own network and loads. Its planted fault (one C1 unit of each row wired to the C2 bus in the layout script) is caught by LVS. In the clean-clone run the core passed DRC and LVS (241 devices, 39 ports), and the extraction holds 3240 fF of wiring. With Cc at 0.86 pF the extracted loop had 52 to 57 degrees of phase margin at typ, slow and fast against 61 to 65 on the schematic: with every wiring capacitor of the extraction set to zero the same deck gives the schematic's margin, and the first-stage outputs' wiring (about 110 fF each) takes about half of the loss. With Cc at 1.43 pF the extracted core meets the gain and phase-margin rows at every corner (73.4 degrees least) and the settling row at typ, slow and fast; at slow_cold its step leaves a tail of about 1 mV from 16 to 24 ns while the common-mode loop and the class-AB gates recover from the overshoot, and the row misses (0.825 mV). It is on the pending list after three recorded attempts (`doc/notes/core-extracted-loop.md`).
+The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn in Magic Tcl (`make layout`, `layout/README.md`). The core has a configuration of its own, `signoff/mdac_core.toml` (kind analog, its own copy of the four corners and of the settling, gain and phase-margin limits), which `make check` runs after the models configuration: the kit's KLayout DRC, LVS against the core's netlist and the leaves' netlists, capacitance-only extraction, and three rows whose benches simulate the extracted core with the blocks around it from their schematics. The core brings the OTA's outputs out on pins of their own (`ota_outp`, `ota_outn`), which `flowcal_adc_analog` joins to the core's outputs, so core_ota_loop opens the loop between them with the stage's own network and loads. Its planted fault (one C1 unit of each row wired to the C2 bus in the layout script) is caught by LVS. In the clean-clone run the core passed DRC and LVS (241 devices, 39 ports), and the extraction holds 3240 fF of wiring. The gain on the extracted core equals the schematic's, but its loop has 52 to 57 degrees of phase margin at typ, slow and fast against 61 to 65 on the schematic, and the settling step then misses at slow (1.14 mV) and slow_cold (1.96 mV): the drawn first-stage outputs carry about 95 fF against 5 fF estimated (`layout/README.md`). Both rows are on the pending list.
 
 The models configuration still simulates the schematic core in every bench. A whole-circuit clock cycle on the extracted core costs 18.9 CPU-seconds against 9.4 on the schematic, which would take the convert bench alone to about 170 CPU-minutes on one thread, beyond CI's 120-minute limit (`doc/notes/whole-circuit-run-time.md`); this stays on the pending list (drawn_core).
 

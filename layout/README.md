@@ -124,6 +124,4 @@ The schematic gives 0.053, 0.089, 0.347 and 0.003 mV of settling error, the same
 
 With the wells on the bottom plates and the reworked OTA (output NMOS 15 / 1.2 um, Cc 0.86 pF), the clean-clone `.ci/run` of commit 04fdcd6 gave on the extracted core: settling 0.228, 1.140, 1.959 and 0.064 mV (typ, slow, slow_cold, fast; missed at slow and slow_cold), OTA DC gain 73.0 / 73.7, 69.3 / 70.9, 75.2 / 78.4 and 75.6 / 76.5 dB (met), and OTA phase margin 54.4 / 54.6, 57.4 / 56.5, 64.3 / 63.1 and 52.3 / 53.3 degrees (missed at typ, slow and fast), against 61.1 to 73.2 degrees and at most 0.259 mV on the schematic.
 
-With Cc at 1.43 pF (31 um square; note Settling and phase margin of the extracted core), `signoff run signoff/mdac_core.toml -j 2` of this design gave on the extracted core: settling 0.007, 0.365, 0.825 and 0.006 mV (missed at slow_cold), OTA DC gain as before (69.3 dB least), and OTA phase margin 75.2 / 73.7, 74.9 / 73.4, 79.7 / 77.6 and 75.8 / 74.1 degrees (met), with DRC clean, LVS matched and the fault caught. The OTA is now 125 x 212 um and the core 93723 um2.
-
-Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics; the core's own configuration runs the settling, OTA gain and OTA loop benches on it); the extracted core's settling at slow_cold; a compact core (the OTA is 133 x 207 um and the core 93889 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).
+Not done yet: the other benches on the extracted OTA, CMFB and core (the models configuration still simulates the schematics; the core's own configuration runs the settling, OTA gain and OTA loop benches on it); a phase margin of 60 degrees on the extracted core, and its settling at slow_cold; a compact core (the OTA is 133 x 207 um and the core 93889 um2, five times the frame, mostly the OTA's channels and edge trunks and the bus); guard rings around each matched group (a substrate ring surrounds each leaf's rows, and each row has taps at its ends and between its groups); the balance of the two summing nodes and the two outputs; antenna and density checks (density is meant for a finished tile).

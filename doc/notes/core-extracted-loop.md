@@ -51,6 +51,16 @@ With Cc = 1.09 pF, the class-AB gate's DC path RHP/RHN (rhigh 0.5 µm wide, 50 �
 
 Inner nodes saved in a copy of the extracted settling deck at slow_cold (Cc = 1.09 pF): the first-stage output xp falls to 0.19 V and slews for about 6 ns, the residue then overshoots its final value by 19 mV at 10 to 12 ns, and from 16 to 24 ns it sits 1.0 to 1.6 mV above it before it decays by 30 ns. Over the same 16 to 24 ns the output common mode falls from 0.634 to 0.605 V (final 0.611 V), the summing-node common mode from 0.278 to 0.264 V, the CMFB control from 0.423 to 0.406 V, and the class-AB gate of the rising side (gcp) from 22 to 13 mV above its final level while the other side's moves by 7 mV. The tail is the recovery of the common-mode loop and of the class-AB gates after the large-signal overshoot, seen differentially through the asymmetry of the two halves at a 300 mV differential output. With every wiring capacitor removed the same deck gives 0.344 mV; the wiring of the bottom plates alone is worth 0.40 mV of the 1.35, the OTA's internal nets 0.63 mV, the common-mode nets 0.33 mV, the outputs 0.25 mV and the summing nodes nothing measurable. Zeroing the couplings that are not mirrored between the two halves (ota_outn to the common-mode mirror node cmd 12.1 fF, ota_outp to the class-AB gate gcp 15.8 fF, the summing nodes to the tail, vbc, vcasp and ibias) gave 1.18 mV.
 
-## Result
+## Result: 1.43 pF tried in the whole circuit and not kept
 
-Cc = 1.43 pF is in the schematic and the layout (the layout reads its sizes from the schematic's netlist). The run that gives the figures of the README is named there. The extracted core's settling row stays missed at slow_cold, on the pending list with its best figure, after the three attempts above; what is left is the slow-corner bias current (half of typical at slow_cold; note Residue settling at the slow corners, three attempts) and the common-mode recovery after the large-signal overshoot.
+With Cc = 1.43 pF in the schematic and the layout (the layout reads its sizes from the schematic's netlist), the runs of that design gave:
+
+- `signoff sim signoff/flowcal_adc.toml ota_gain ota_loop cmfb_loop settling` (schematic, four corners): gain unchanged (69.3 dB least), phase margin 79.4 to 86.6 degrees, CMFB phase margin 70.3 to 79.1, settling 0.019 / 0.027 / 0.076 / 0.010 mV.
+- `signoff sim benches/crossed/crossed.toml ota_loop cmfb_loop settling` (schematic, the four crossings): phase margin 75.9 degrees least, CMFB 60.7 least, settling 0.070 mV most; every row met.
+- `signoff run signoff/mdac_core.toml -j 2` (extracted core): DRC clean, LVS matched, fault caught; gain 69.3 dB least; phase margin 73.4 to 79.7 degrees (met); settling 0.007 / 0.365 / 0.825 / 0.006 mV (missed at slow_cold only).
+- The planted Miller fault (a quarter of the area, 0.36 pF) gave 31.0 / 29.9 degrees at typ (`signoff sim` of ota_loop on a patched copy).
+- `signoff sim signoff/flowcal_adc.toml convert_corners` (whole circuit, schematic): fast 1.304 LSB (met, as with 0.86 pF), but slow_cold 2.304 LSB against the row's 2 (1.616 with 0.86 pF). The codes at slow_cold were 32, 383, 641 and 992 against 34.30, 383.62, 640.38 and 989.70: a gain error of about +0.48 % after calibration, the same at the ±75 mV and the ±280 mV levels, where 0.86 pF gave one code less at the ends.
+
+The four-level row is a locked row that 0.86 pF meets, so 1.43 pF was not kept, and the design stays at 0.86 pF with the extracted phase margin and settling rows on the pending list. The whole-circuit gain error at slow_cold with the slower loop (unity gain 44 against 56 MHz there) was not traced yet: the settling bench's single step settles within 0.08 mV at 24 ns, so the error comes from a step that the bench does not take (the input sampling phase, or the calibration's held points), which is where the next attempt starts. An intermediate value (1.09 pF, which met the phase margin on the extracted core at the fast corner with 63.4 degrees) was not run in the whole circuit.
+
+What is left at slow_cold on the extracted core is the slow-corner bias current (half of typical there; note Residue settling at the slow corners, three attempts) and the common-mode recovery after the large-signal overshoot.

@@ -112,9 +112,9 @@ The bottom-plate gates then got their PMOS wells on their bottom plates (note on
 
 The gates that now conduct at mid-rail take 2 to 4 degrees of the OTA's margin and up to 6 of the CMFB's at the hot crossings. The OTA's phase margin misses at X1 (low power), X2 and X4 (fast speed), and the CMFB's at X1, fast speed; these are on the pending list. At the four locked corners the same benches meet their rows (the README's table).
 
-## With Cc at 1.43 pF
+## With Cc at 1.43 pF (tried, not kept)
 
-The compensation capacitors went from 0.86 to 1.43 pF for the drawn core's extracted loop (note Settling and phase margin of the extracted core). The same benches, run once at each crossing on the schematic (`signoff sim benches/crossed/crossed.toml ota_loop cmfb_loop settling --corner X1,X2,X3,X4 -j 1`, folder outside the repository), gave, fast / low-power speed:
+For the drawn core's extracted loop the compensation capacitors were tried at 1.43 pF (note Settling and phase margin of the extracted core). With that value the OTA and CMFB benches, run once at each crossing on the schematic (`signoff sim benches/crossed/crossed.toml ota_loop cmfb_loop settling --corner X1,X2,X3,X4 -j 1`, folder outside the repository), gave, fast / low-power speed:
 
 | figure | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|
@@ -123,4 +123,4 @@ The compensation capacitors went from 0.86 to 1.43 pF for the drawn core's extra
 | cmfb_loop phase margin (deg, row ≥ 45) | 60.7 / 69.5 | 66.6 / 71.4 | 80.5 / 79.6 | 72.8 / 74.0 |
 | settling error at 24 ns (mV, row ≤ 0.4) | 0.070 | 0.015 | 0.041 | 0.012 |
 
-Every OTA and CMFB row is met at every crossing. The gain deck was run at the crossings with Cc at 1.09 pF (an intermediate step of that note) and gave 67.0 / 71.1, 67.1 / 67.3, 75.8 / 76.4 and 71.2 / 71.3 dB, as before; at the four locked corners the gain at 1.43 pF equals the gain at 0.86 pF to 0.01 dB, since the capacitor carries no DC current. The whole circuit was not run at the crossings.
+Every OTA and CMFB row was met at every crossing, but the whole circuit's four-level error at slow_cold rose to 2.30 LSB with that value, so the design stays at 0.86 pF and the misses of the previous section stand.
