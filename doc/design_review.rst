@@ -162,3 +162,8 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
      - serious
      - ``signoff/mdac_core.toml`` (kind analog) checks the core's DRC and LVS, extracts it (capacitance only) and runs settling, core_ota_gain and core_ota_loop on the extraction, with the OTA's outputs brought out on pins of their own. Its planted fault (a C1 unit wired to the C2 bus) is caught by LVS. The models configuration still simulates the schematic core, because the extracted core doubles the whole-circuit cost.
      - make check (both configurations); pending list (drawn_core)
+   * - 28
+     - On the extracted core the OTA loop has 52 to 57 degrees of phase margin at typ, slow and fast, and the settling step misses at slow (1.14 mV) and slow_cold (1.96 mV).
+     - serious
+     - Open. With every wiring capacitor of the extraction set to zero the loop deck gives the schematic's 62.9 degrees at typ; the first-stage outputs' wiring takes about half of the loss and the rest is spread over the fold nodes, bias nets and output stage. Cc at 1.43 pF met the phase margin extracted (73.4 degrees least), the settling extracted at typ, slow and fast, and every OTA and CMFB row at the crossings, but took the whole circuit's four-level error at slow_cold from 1.62 to 2.30 LSB, so it was not kept. Three attempts on the extracted settling (Cc, its series resistor, the class-AB gate resistor) leave slow_cold at 0.825 mV at best. ``doc/notes/core-extracted-loop.md``.
+     - signoff/mdac_core.toml; ota_loop, cmfb_loop, settling and convert_corners by hand with each value; pending list (mdac_core:spec:ota_phase_margin, mdac_core:spec:residue_settling)

@@ -69,7 +69,7 @@ bias_gen, the comparator, the bootstrapped switch and phase_gen were run once ea
 
 ![MDAC core layout](doc/layout_mdac_core.png)
 
-The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn in Magic Tcl (`make layout`, `layout/README.md`). The core has a configuration of its own, `signoff/mdac_core.toml` (kind analog, its own copy of the four corners and of the settling, gain and phase-margin limits), which `make check` runs after the models configuration: the kit's KLayout DRC, LVS against the core's netlist and the leaves' netlists, capacitance-only extraction, and three rows whose benches simulate the extracted core with the blocks around it from their schematics. The core brings the OTA's outputs out on pins of their own (`ota_outp`, `ota_outn`), which `flowcal_adc_analog` joins to the core's outputs, so core_ota_loop opens the loop between them with the stage's own network and loads. Its planted fault (one C1 unit of each row wired to the C2 bus in the layout script) is caught by LVS. In the clean-clone run the core passed DRC and LVS (241 devices, 39 ports), and the extraction holds 3240 fF of wiring. The gain on the extracted core equals the schematic's, but its loop has 52 to 57 degrees of phase margin at typ, slow and fast against 61 to 65 on the schematic, and the settling step then misses at slow (1.14 mV) and slow_cold (1.96 mV): the drawn first-stage outputs carry about 95 fF against 5 fF estimated (`layout/README.md`). Both rows are on the pending list.
+The capacitor array, the switches, the OTA, the CMFB and the MDAC core are drawn in Magic Tcl (`make layout`, `layout/README.md`). The core has a configuration of its own, `signoff/mdac_core.toml` (kind analog, its own copy of the four corners and of the settling, gain and phase-margin limits), which `make check` runs after the models configuration: the kit's KLayout DRC, LVS against the core's netlist and the leaves' netlists, capacitance-only extraction, and three rows whose benches simulate the extracted core with the blocks around it from their schematics. The core brings the OTA's outputs out on pins of their own (`ota_outp`, `ota_outn`), which `flowcal_adc_analog` joins to the core's outputs, so core_ota_loop opens the loop between them with the stage's own network and loads. Its planted fault (one C1 unit of each row wired to the C2 bus in the layout script) is caught by LVS. In the clean-clone run the core passed DRC and LVS (241 devices, 39 ports), and the extraction holds 3240 fF of wiring. The gain on the extracted core equals the schematic's, but its loop has 52 to 57 degrees of phase margin at typ, slow and fast against 61 to 65 on the schematic, and the settling step then misses at slow (1.14 mV) and slow_cold (1.96 mV): the drawn first-stage outputs carry about 95 fF against 5 fF estimated (`layout/README.md`). Both rows are on the pending list. With every wiring capacitor of the extraction set to zero, the extracted loop gives the schematic's margin. Larger compensation capacitors meet both rows at typ, slow and fast on the extracted core (1.43 pF: 73.4 degrees least, 0.365 mV at slow), but at 1.43 pF the whole circuit's four-level error at slow_cold rose to 2.30 LSB against the row's 2, so the design keeps 0.86 pF; the attempts and their runs are in `doc/notes/core-extracted-loop.md`.
 
 The models configuration still simulates the schematic core in every bench. A whole-circuit clock cycle on the extracted core costs 18.9 CPU-seconds against 9.4 on the schematic, which would take the convert bench alone to about 170 CPU-minutes on one thread, beyond CI's 120-minute limit (`doc/notes/whole-circuit-run-time.md`); this stays on the pending list (drawn_core).
 
