@@ -99,6 +99,8 @@ The models configuration still simulates the schematic core in every bench. A wh
 
 The clean-clone `.ci/run` of commit 04fdcd6 (a fresh `git clone` beside the shared documents, `CI=true`, an empty HOME, on this 8-core machine, with four crossed-corner runs sharing it for the first few minutes) took 96 minutes and 437 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time`). The models configuration's spec benches took 4476 s of wall time and its faults check 76 s, and the drawn core's configuration 1127 s for its rows (at -j 3; `make check` now runs it at -j 8) and 18 s for its fault. The tests and the three logic runs passed; the models configuration ended SIGNOFF OPEN with every failing item on the pending list and its planted fault caught; the drawn core's configuration ended SIGNOFF FAIL, because its settling row's misses at slow and slow_cold were not yet on the pending list at that commit (they are now, with the figures of that run), with its planted fault caught. On the next commit, with those rows added, `signoff run signoff/mdac_core.toml -j 8` in the same clone ended SIGNOFF OPEN (its rows 672 s of wall time). The clean-clone `.ci/run` of commit 1655f15 (the same circuit, with the notes of the compensation attempts; same machine and set-up, nothing else running) took 89 minutes and 449 CPU-minutes; tests and the three logic runs passed, the models configuration ended SIGNOFF OPEN (12 of 19 spec items pass, the seven failing on the pending list; its planted fault caught), and the drawn core's configuration ended SIGNOFF OPEN with its fault caught; the whole-circuit rows gave the same figures as the run of 04fdcd6 (wake 415.1 / 415.3 / 415.3 / 415.0 ns, four levels 1.304 / 0.616 / 1.616 / 1.304 LSB). The whole of CI stays above the plan's 200 CPU-minute budget (170 for these runs once the model and the flow take theirs), so `ci_time` stays on the pending list; a whole-circuit clock cycle still costs about 12 CPU-seconds, because about 250 of its 280 time points fall within 3 ns of the clock edges (`doc/notes/whole-circuit-run-time.md`).
 
+Per-bench figures are from the run of 04fdcd6.
+
 | run | CPU time, min |
 |---|---|
 | convert (ten levels, 15.8 µs) | about 60 |
@@ -106,6 +108,8 @@ The clean-clone `.ci/run` of commit 04fdcd6 (a fresh `git clone` beside the shar
 | wake (3.06 µs), each corner | about 11 |
 | settling (0.7 µs), each corner | about 3 |
 | signoff/mdac_core.toml, whole run | about 52 |
+| whole `.ci/run`, clean clone of 04fdcd6 (96 min wall on 8 cores) | 437 |
+| whole `.ci/run`, clean clone of 1655f15 (89 min wall on 8 cores) | 449, against the plan's budget of 200 |
 
 ## Using the project
 

@@ -37,7 +37,7 @@ Every figure below is from copies of the `signoff sim` decks of the drawn core's
 | 1.43 (31 µm) | – | 0.359 / 0.818 | −0.076 | – |
 | 1.53 (32 µm) | – | 0.229 / 0.537 | −0.416 | – |
 
-A larger Cc lowers the crossover and raises the margin at every corner. The extracted step at slow and slow_cold overshoots less, and its error at 24 ns falls with Cc. The schematic step at slow_cold moves the other way: its error changes sign between 30 and 31 µm and misses the row again at 32 µm, where the step is no longer complete at 24 ns. 31 µm (1.43 pF) is taken: it meets the phase margin on the extracted core and the settling at slow on it, and keeps the schematic at slow_cold within 0.08 mV. The settling on the extracted core at slow_cold stays above the row (0.818 mV).
+A larger Cc lowers the crossover and raises the margin at every corner. The extracted step at slow and slow_cold overshoots less, and its error at 24 ns falls with Cc. The schematic step at slow_cold moves the other way: its error changes sign between 30 and 31 µm and misses the row again at 32 µm, where the step is no longer complete at 24 ns. 31 µm (1.43 pF) was the value tried in the whole circuit: it meets the phase margin on the extracted core and the settling at slow on it, and keeps the schematic at slow_cold within 0.08 mV. The settling on the extracted core at slow_cold stays above the row (0.818 mV in the hand-run copy, 0.825 mV in `signoff run`). The section Result below gives why it was not kept.
 
 ### 2. Series resistor with Cc
 
@@ -61,6 +61,6 @@ With Cc = 1.43 pF in the schematic and the layout (the layout reads its sizes fr
 - The planted Miller fault (a quarter of the area, 0.36 pF) gave 31.0 / 29.9 degrees at typ (`signoff sim` of ota_loop on a patched copy).
 - `signoff sim signoff/flowcal_adc.toml convert_corners` (whole circuit, schematic): fast 1.304 LSB (met, as with 0.86 pF), but slow_cold 2.304 LSB against the row's 2 (1.616 with 0.86 pF). The codes at slow_cold were 32, 383, 641 and 992 against 34.30, 383.62, 640.38 and 989.70: a gain error of about +0.48 % after calibration, the same at the ±75 mV and the ±280 mV levels, where 0.86 pF gave one code less at the ends.
 
-The four-level row is a locked row that 0.86 pF meets, so 1.43 pF was not kept, and the design stays at 0.86 pF with the extracted phase margin and settling rows on the pending list. The whole-circuit gain error at slow_cold with the slower loop (unity gain 44 against 56 MHz there) was not traced yet: the settling bench's single step settles within 0.08 mV at 24 ns, so the error comes from a step that the bench does not take (the input sampling phase, or the calibration's held points), which is where the next attempt starts. An intermediate value (1.09 pF, which met the phase margin on the extracted core at the fast corner with 63.4 degrees) was not run in the whole circuit.
+The four-level row is a locked row that 0.86 pF meets, so 1.43 pF was not kept, and the design stays at 0.86 pF with the extracted phase margin and settling rows on the pending list. The whole-circuit gain error at slow_cold with the slower loop (ota_loop unity gain at slow_cold, fast speed, 43.9 MHz at 1.43 pF against 68.3 MHz at 0.86 pF in the clean-clone run of 1655f15) was not traced yet: the settling bench's single step settles within 0.08 mV at 24 ns, so the error comes from a step that the bench does not take (the input sampling phase, or the calibration's held points), which is where the next attempt starts. An intermediate value (1.09 pF, which met the phase margin on the extracted core at the fast corner with 63.4 degrees) was not run in the whole circuit.
 
 What is left at slow_cold on the extracted core is the slow-corner bias current (half of typical there; note Residue settling at the slow corners, three attempts) and the common-mode recovery after the large-signal overshoot.
