@@ -35,7 +35,11 @@ def read_wrdata(path, columns):
     return {name: table[:, header.index(name)] for name in columns}
 
 
-COLUMNS = ['time', 'vin', 'clk', 'top_a', 'boot_en', 'dvalid'] + ['d%d' % bit for bit in range(BITS)]
+COLUMNS = ['time', 'vin', 'vref_pins', 'clk', 'top_a', 'boot_en', 'dvalid'] + ['d%d' % bit for bit in range(BITS)]
+
+# The pins sit below the bench's reference by the ladder's current in the source
+# resistance (about 0.25%); more than this means a wrong column or a broken bench
+PIN_REFERENCE_TOLERANCE = 0.02
 
 
 def ideal_code(vin, vref):
@@ -109,6 +113,16 @@ def held_level(data, at, span_ns, tolerance):
     return level
 
 
+def pin_reference(data, at, nominal):
+    """refp - refn at the pins over the clock cycle before a sampling edge"""
+    window = np.interp(np.linspace(at - 50e-9, at, 101), data['time'], data['vref_pins'])
+    reference = float(np.median(window))
+    if not abs(reference / nominal - 1) <= PIN_REFERENCE_TOLERANCE:
+        raise DataError('the pin reference %.6f V is more than %.0f%% from the bench reference %.6f V'
+                        % (reference, 100 * PIN_REFERENCE_TOLERANCE, nominal))
+    return reference
+
+
 def worst(rows):
     if not rows:
         raise DataError('no conversion on a steady input')
@@ -116,20 +130,21 @@ def worst(rows):
 
 
 def report_convert(data, args):
-    # codes against the ideal, on steady inputs only
+    # codes against the ideal from the pin reference, on steady inputs only
     lsb = 2 * args.vref / FULL_SCALE_CODES
     rows = []
     for edge, vin, code in conversions(data, args.vdd, args.latency_cycles):
         level = held_level(data, edge, args.steady_ns, lsb)
         if level is not None:
-            ideal = ideal_code(level, args.vref)
-            rows.append((edge, level, code, ideal, code - ideal))
+            reference = pin_reference(data, edge, args.vref)
+            ideal = ideal_code(level, reference)
+            rows.append((edge, level, reference, code, ideal, code - ideal))
     if len(rows) < args.expect:
         raise DataError('%d conversions on a steady input, %d expected' % (len(rows), args.expect))
     largest = worst(rows)
-    print('%10s %10s %6s %9s %7s' % ('t_us', 'vin_mV', 'code', 'ideal', 'error'))
-    for edge, vin, code, ideal, error in rows:
-        print('%10.3f %10.2f %6d %9.2f %7.2f' % (edge * 1e6, vin * 1e3, code, ideal, error))
+    print('%10s %10s %11s %6s %9s %7s' % ('t_us', 'vin_mV', 'vref_pin_mV', 'code', 'ideal', 'error'))
+    for edge, vin, reference, code, ideal, error in rows:
+        print('%10.3f %10.2f %11.3f %6d %9.2f %7.2f' % (edge * 1e6, vin * 1e3, reference * 1e3, code, ideal, error))
     print('conversions = %d' % len(rows))
     print('max_error_lsb = %.3f' % abs(largest[-1]))
 
@@ -155,7 +170,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('mode', choices=['convert', 'wake'])
     parser.add_argument('data')
-    parser.add_argument('--vref', type=float, required=True)
+    parser.add_argument('--vref', type=float, required=True, help='bench reference, to check the pins against')
     parser.add_argument('--vdd', type=float, required=True)
     parser.add_argument('--latency-cycles', type=float, required=True, help='clock cycles from the sampling edge to dvalid')
     parser.add_argument('--steady-ns', type=float, default=200.0, help='how long the input must hold before a sampling edge')

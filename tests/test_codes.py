@@ -21,11 +21,12 @@ def exact(vin):
     return int(np.clip(np.round(512 * (1 + vin / VREF)), 0, 1023))
 
 
-def write_record(path, levels, code_of, release_ns=None, kick_mv=0.0, step_at_ns=None):
+def write_record(path, levels, code_of, release_ns=None, kick_mv=0.0, step_at_ns=None, pin_reference=VREF):
     # stair input, one sampling edge and one dvalid pulse per conversion
     time = np.arange(0, CONVERSION_NS * (len(levels) + 2), 0.5) * 1e-9
     columns = {name: np.zeros_like(time) for name in codes.COLUMNS + ['pd']}
     columns['time'] = time
+    columns['vref_pins'][:] = pin_reference
     columns['clk'] = VDD * (((time * 1e9) % PERIOD_NS) < PERIOD_NS / 2)
     if release_ns is not None:
         columns['pd'][time < release_ns * 1e-9] = VDD
@@ -105,6 +106,32 @@ def test_step_at_a_threshold_is_caught(tmp_path, capsys):
     assert status == 0
     assert figure(out.out, 'conversions') == 2
     assert figure(out.out, 'max_error_lsb') == pytest.approx(1.83, abs=0.01)
+
+
+def test_codes_follow_the_pin_reference(tmp_path, capsys):
+    # the pins 0.3% below the bench: codes exact against the pins pass, codes against the bench's 0.3 V miss
+    pins = VREF * 0.997
+    path = tmp_path / 'pins.txt'
+    write_record(path, LEVELS, lambda index, vin: int(np.clip(np.round(512 * (1 + vin / pins)), 0, 1023)),
+                 pin_reference=pins)
+    status, out = run(capsys, 'convert', path, '--expect', str(len(LEVELS)))
+    assert status == 0
+    assert figure(out.out, 'max_error_lsb') <= 0.5
+
+    path = tmp_path / 'bench.txt'
+    write_record(path, LEVELS, lambda index, vin: exact(vin), pin_reference=pins)
+    status, out = run(capsys, 'convert', path, '--expect', str(len(LEVELS)))
+    assert status == 0
+    assert figure(out.out, 'max_error_lsb') == pytest.approx(512 * 0.28 / pins * 0.003, abs=0.5)
+    assert figure(out.out, 'max_error_lsb') > 0.9
+
+
+def test_pin_reference_far_from_the_bench_fails(tmp_path, capsys):
+    path = tmp_path / 'farpins.txt'
+    write_record(path, LEVELS, lambda index, vin: exact(vin), pin_reference=VREF / 2)
+    status, out = run(capsys, 'convert', path)
+    assert status != 0
+    assert 'pin reference' in out.err
 
 
 def test_wrong_latency_fails(tmp_path, capsys):
