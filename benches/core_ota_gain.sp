@@ -48,7 +48,7 @@ xcore vdd 0 outp outn ota_outp ota_outn vinap vinan refp refn vcm vcms ibias pd
 + top_a sum_a top_b sum_b
 + on off off off off off off on
 + on on off off off off off off
-+ off ph1 ph1b ph2 ph2b mdac_core
++ off ph1 ph1b ph2 ph2b vdd mdac_core
 
 * Sub-ADC input as in the stage: the residue mux, its 216 fF hold capacitors and the
 * comparator inputs behind it (lumped; the comparators' output latches would make the

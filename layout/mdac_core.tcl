@@ -63,6 +63,7 @@ source [file join $mdac::root layout mdac_switches.tcl]
 source [file join $mdac::root layout rows.tcl]
 source [file join $mdac::root layout ota.tcl]
 source [file join $mdac::root layout cmfb.tcl]
+source [file join $mdac::root layout point_load.tcl]
 
 # Core: the OTA left of the switches, the array right of them, the CMFB upside down
 # below the OTA, and a bus between the OTA and the CMFB that joins the blocks
@@ -106,7 +107,7 @@ proc mdac::mdac_core {} {
     variable pins
     namespace upvar ::mdac::core xo xo yo yo gpitch gpitch bpitch bpitch spitch spitch tpitch tpitch
     # Draw the leaves first, so that their ports are known
-    foreach leaf {cap_array mdac_switches ota cmfb} {
+    foreach leaf {cap_array mdac_switches ota cmfb point_load} {
         if {![info exists pins($leaf)]} {mdac::$leaf}
     }
     load ota
@@ -154,8 +155,18 @@ proc mdac::mdac_core {} {
     set yc [expr {$ybus - 0.6}]
     mdac::place cmfb xcmfb $xo $yc v
 
+    # Point-cycle load below the bus, under the switches, its pins at its top edge
+    set xl [expr {$xsw + 6.0}]
+    set yl [expr {$ybus - 3.0 - $::mdac::load::ytop}]
+    mdac::place point_load xload $xl $yl
+
     # Vertical Metal5 lines into the bus: {net x from_y}
     set drops {}
+    # Point-cycle load ports; load_b is a port of the core
+    foreach n {outp outn vcm ph1 ph1b vdd vss} {
+        lassign [mdac::core::pin point_load $n $xl $yl] l x0 y0 x1 y1
+        lappend drops [list $n [expr {($x0 + $x1) / 2.0}] $y1 [expr {$n in {vdd vss} ? 1.0 : 0.4}]]
+    }
     # OTA ports (inp and inn are the summing nodes), at its bottom edge
     foreach {p n} {inp sumn inn sump outp ota_outp outn ota_outn ctrl ctrl vcmref vcmref ph1 ph1 ph1b ph1b pd pd} {
         lassign [mdac::core::pin ota $p $xo $yo] l x0 y0 x1 y1
@@ -290,6 +301,8 @@ proc mdac::mdac_core {} {
         if {$name in $inner} continue
         mdac::pin $name $layer [expr {$x0 + $xsw}] $y0 [expr {$x1 + $xsw}] $y1
     }
+    lassign [mdac::core::pin point_load load_b $xl $yl] l x0 y0 x1 y1
+    mdac::pin load_b $l $x0 $y0 $x1 $y1
     foreach {cell p} {ota ibias ota pd cmfb ph2 cmfb ph2b} {
         set o [expr {$cell eq "cmfb" ? "v" : "0"}]
         set y [expr {$cell eq "cmfb" ? $yc : $yo}]

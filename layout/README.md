@@ -1,6 +1,6 @@
 # MDAC core layout
 
-The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's device generators (`sg13g2::cap_cmim`, `sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::rhigh`, `sg13g2::rppd`) and draw the wires between them. The capacitor array, the switches, the OTA and the CMFB are drawn, and the core places and joins all four.
+The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's device generators (`sg13g2::cap_cmim`, `sg13g2::sg13_lv_nmos`, `sg13g2::sg13_lv_pmos`, `sg13g2::rhigh`, `sg13g2::rppd`) and draw the wires between them. The capacitor array, the switches, the OTA, the CMFB and the point-cycle load are drawn, and the core places and joins all five.
 
 | file | contents |
 |---|---|
@@ -10,6 +10,7 @@ The MDAC core is drawn by Magic Tcl scripts that place cells from the kit's devi
 | `rows.tcl` | row placer and channel router of the OTA and the CMFB, reading sizes and connections from their netlists |
 | `ota.tcl` | the OTA leaf (`mdac::ota`): its placement table |
 | `cmfb.tcl` | the CMFB leaf (`mdac::cmfb`): its placement table |
+| `point_load.tcl` | the point-cycle load leaf (`mdac::point_load`): two 500 fF plates with their gates and phase-1 resets |
 | `res_layers.py` | adds the layers that Magic leaves out of the rhigh and rppd resistors to the GDS of the OTA and the core |
 | `leaves.toml` | scratch sign-off configuration (kind analog) for the drawn leaves and the core |
 | `../signoff/mdac_core.toml` | the core's own configuration (kind analog): DRC, LVS, extraction, and its rows on the extracted core |
@@ -35,6 +36,10 @@ The configuration is kept here, not in `signoff/`, because CI runs every configu
 Banks A and B hold C1 and C2 per side, each four 125 fF `cap_cmim` units of 9.08 x 9.08 um: 32 units in four rows of eight, inside a ring of 28 dummy units whose plates are both tied to vss. The rows are, from the bottom, dummy, An, Bn, Bp, Ap, dummy; the n rows are the mirror image of the p rows about the horizontal axis at y = 35.25 um. Each active row holds one top-plate net and the units C1 C2 C2 C1 C2 C1 C1 C2, so C1 and C2 share the row's centre, each ends at the dummy column once, and they meet each other in seven gaps alike.
 
 The top plates (TopMetal1) are the summing nodes. Each unit is lifted to a TopMetal2 strip along its row, and the strip leaves the array over the dummy column. The bottom plates (Metal5) are tabbed to a bus in the channel above or below the row, C1 on one side and C2 on the other; the free tracks next to the dummy rows carry grounded lines so that every bus has a neighbour. All signal ports are at the left edge, where the switches abut. The substrate is tied under the left side of the vss ring.
+
+## Point-cycle load
+
+`point_load` loads each core output with a capacitor of C2's size in the calibration point cycle, when the sampling bank holds C1 alone. It is drawn with the switch matrix's own device and strap procedures. The p half lies above a horizontal axis and the n half is its mirror image below it. Each half has a row of two transmission gates, the load gate (4/8 µm, as C2's sampling gate) from the output and the phase-1 reset (2/4 µm) from vcm, whose drains meet on a Metal5 row line that runs into the bottom plate of an 18.2 µm `cap_cmim`. Both PMOS of a half sit on an n-well island tied to the plate. The drive inverter of `load_b` sits above the p row, and the top plates reach a vss line at the right edge through TopVia1. Every port leaves at the top edge on Metal5, and the core places the leaf under the switches, below its bus, with a drop from each port into the bus track of its net; `load_b` is a port of the core.
 
 ## Switches
 
