@@ -49,7 +49,7 @@ xlogic vdd 0 clk rst_n pd speed cal hi lo
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(clk) v(xdut.top_a) v(xdut.boot_en) v(dvalid) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4)
-+ v(d5) v(d6) v(d7) v(d8) v(d9) i(vdd) v(vdd)
++ v(d5) v(d6) v(d7) v(d8) v(d9) i(vdd) v(vdd) v(refp) v(refn) v(xdut.outp) v(xdut.outn)
 tran 2n 12.8u uic
 
 * Supply power while converting
@@ -61,6 +61,8 @@ echo "supply_mw = $&supply_mw"
 
 * Record for the code measurement
 let vin = v(vinp) - v(vinn)
+let vref_pins = v(refp) - v(refn)
+let residue = v(xdut.outp) - v(xdut.outn)
 let clk = v(clk)
 let top_a = v(xdut.top_a)
 let boot_en = v(xdut.boot_en)
@@ -77,6 +79,6 @@ let d8 = v(d8)
 let d9 = v(d9)
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt vin clk top_a boot_en dvalid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+wrdata codes.txt vin vref_pins residue clk top_a boot_en dvalid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .endc
 .end

@@ -69,3 +69,20 @@ With the MDAC core simulated from its extraction (capacitance only, about 1400 w
 ## Clean-clone run with the drawn core's configuration
 
 The clean-clone `.ci/run` of commit 04fdcd6 (8 cores, an empty HOME, beside the shared documents) took 437 CPU-minutes and 96 minutes of wall time: the models configuration's spec benches 4476 s of wall time, its fault 76 s, the drawn core's configuration 1127 s at -j 3 (about 52 CPU-minutes) and 18 s for its fault. The whole-circuit benches cost as before (about 60 CPU-minutes for convert, 43 to 47 a corner for convert_corners); the switch change (wells on the bottom plates) did not change the cost of a cycle measurably. `make check` now runs the core's configuration at -j 8, which cuts its wall time and not its CPU time.
+
+## Truncation tolerance with the XSPICE devices
+
+The earlier attempts above changed `.option trtol` and found that it moved nothing. That conclusion was wrong about its cause. With any XSPICE device in a deck (the bridges and d_cosim of the logic) ngspice sets the truncation tolerance to 1 and logs 'Reducing trtol to 1 for xspice 'A' devices', so `.option trtol` never reached the solver. Only `set xtrtol=N` in the `.control` block sets it there.
+
+Full decks were run at slow_cold and typ with `signoff sim` of scratch copies of the tree, schematic core, Cc 0.86 pF, before the point-cycle load:
+
+| setting | wake | convert_corners | CPU time |
+|---|---|---|---|
+| `set xtrtol=7` with `.option klu` | typ 702, 702, 702 (valid_ns 415.1); slow_cold 702 (415.3) | typ stopped at 1.73 µs, slow_cold at 1.43 µs: 'Timestep too small' with KLU warning of a singular matrix at a ladder resistor's inner node | wake 379 / 360 s against 669 s before (57%) |
+| `set xtrtol=7`, sparse solver | not run | slow_cold stopped at 12.43 µs, 'Timestep too small'; the same setting stopped a run with Cc at 1.17 pF at 2.08 µs | 26 CPU-minutes to the stop at slow_cold |
+
+A whole-circuit figure that is missing fails its row, so a setting that stops a run at one corner cannot go into the benches. The decks keep reltol 1e-3 with the truncation tolerance that ngspice sets. The reference runs at reltol 1e-4 for the residue comparison were started too, but they were stopped by the benches' own time limit on the loaded machine (25 minutes of wall time for wake) and not repeated, because neither setting could be kept. xtrtol between 1 and 7 (3 was said to give 70% of the cost on a 1 µs window) was not run on the full decks.
+
+Sharing the bank-select terms of `phase_gen`'s drive gates was estimated from the netlist's gate list and not drawn. The drive gates hold about 250 of its 376 transistors. A shared term (for example RES with BANK for bank A) costs an inverted NAND of six transistors and saves two transistors in each gate that takes it, and each such term appears in three to five drives, so by this estimate about 20 of the 700 transistors of the whole circuit would go, a few percent of the device evaluation.
+
+The whole-circuit decks now also record v(refp) − v(refn) at the pins and the residue v(outp) − v(outn), for the code measurement and for comparisons of this kind.
