@@ -26,7 +26,6 @@ module flowcal_logic_tb;
   localparam int FNEG   = 10;
   localparam int SELVIN = 11;
 
-  localparam real VREF  = 0.3;
   localparam real SCALE = 262144.0;
 
   logic        clk = 1'b0;
@@ -34,8 +33,8 @@ module flowcal_logic_tb;
   logic        pd = 1'b0;
   logic        speed = 1'b1;
   logic        cal = 1'b0;
-  logic        hi = 1'b0;
-  logic        lo = 1'b0;
+  logic        hi;
+  logic        lo;
   logic [11:0] word;
   logic [9:0]  dout;
   logic        dvalid;
@@ -47,8 +46,7 @@ module flowcal_logic_tb;
   ) dut (.*);
 
   int failures = 0;
-  int unknown_outputs = 0;
-  int seed = 1234;
+  int unknown_seen = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -67,41 +65,14 @@ module flowcal_logic_tb;
     end
   end
 
-  // Model the stage in volts
-  real gain [2]           = '{2.0, 2.0};
-  real step_neg [2]       = '{1.0, 1.0};
-  real step_pos [2]       = '{1.0, 1.0};
-  real residue_offset [2] = '{0.0, 0.0};
-  real offset_hi = 0.0;
-  real offset_lo = 0.0;
-  int  noise_uv  = 0;
+  // Run the model's stage, its reference off the nominal so that codes must follow the pins
   real vin = 0.0;
+  real vref = 0.2985;
 
-  real sample [2] = '{0.0, 0.0};
-  bit  sample_c1 [2] = '{1'b0, 1'b0};
-  real ota = 0.0;
-  logic [11:0] cycle_word = '0;
-  bit  upset = 1'b0;
-
-  function automatic real alpha(input int b);
-    return gain[b] - (step_neg[b] + step_pos[b]) / 2.0;
-  endfunction
-
-  function automatic real dac(input int b, input int code);
-    if (code > 0)
-      return step_pos[b] * VREF;
-    else if (code < 0)
-      return -step_neg[b] * VREF;
-    return 0.0;
-  endfunction
-
-  function automatic real noise();
-    if (noise_uv == 0)
-      return 0.0;
-    return $dist_normal(seed, 0, noise_uv) * 1.0e-6;
-  endfunction
+  flowcal_stage stage (.clk(clk), .pd(pd), .word(word), .vin(vin), .vref(vref), .hi(hi), .lo(lo));
 
   // Take the word of this cycle at the falling edge
+  logic [11:0] cycle_word = '0;
   event word_taken;
 
   always @(negedge clk) begin
@@ -109,74 +80,29 @@ module flowcal_logic_tb;
     -> word_taken;
   end
 
-  // Mark any cycle touched by pd as upset
-  always @(posedge pd)
-    upset = 1'b1;
-
-  always @(posedge clk) begin
-    int  b, code;
-    real level, signal;
-    logic [11:0] w;
-    w = cycle_word;
-    b = w[BANK];
-
-    if (upset || pd) begin
-      // A collapsed bias leaves nonsense in every capacitor and latch
-      sample[0] = 0.31;
-      sample[1] = -0.27;
-      ota = 0.29;
-      hi <= #0.5 $random(seed) & 1;
-      lo <= #0.5 1'b0;
-      upset = pd;
-    end else begin
-      if (w[AMP]) begin
-        if (w[FORCE])
-          code = w[FPOS] ? 1 : (w[FNEG] ? -1 : 0);
-        else
-          code = hi ? 1 : (lo ? -1 : 0);
-        ota = (sample_c1[b] ? alpha(b) : gain[b]) * sample[b] - dac(b, code)
-              + residue_offset[b] + noise();
-        if (w[RES]) begin
-          sample[1-b] = ota;
-          sample_c1[1-b] = w[C1ONLY];
-        end
-      end else begin
-        ota = 0.0;
-      end
-
-      if (w[TRK_A]) begin
-        sample[0] = vin + noise();
-        sample_c1[0] = 1'b0;
-      end
-
-      // A held level of Vref/2 is Vref on C1 alone
-      if (w[CAL_IN]) begin
-        level = w[LVL_P] ? VREF : (w[LVL_N] ? -VREF : 0.0);
-        sample[b] = level + noise();
-        sample_c1[b] = 1'b1;
-      end
-
-      signal = w[SELVIN] ? vin : ota;
-      hi <= #0.5 (signal > VREF / 4.0 + offset_hi);
-      lo <= #0.5 (signal < -VREF / 4.0 + offset_lo);
-    end
-  end
-
   // Watch for unknown outputs and stray dvalid
   bit checking_outputs = 1'b0;
+  bit sleeping = 1'b0;
 
   always @(clk or word or dout or dvalid or cal_done) begin
     if (checking_outputs && (^{word, dout, dvalid, cal_done}) === 1'bx) begin
-      unknown_outputs++;
-      if (unknown_outputs <= 5)
-        $display("  FAIL at %0t: unknown output (word %h, dout %h, dvalid %b, cal_done %b)",
-                 $realtime, word, dout, dvalid, cal_done);
+      unknown_seen++;
+      if (unknown_seen <= 5)
+        fail($sformatf("unknown output (word %h, dout %h, dvalid %b, cal_done %b)",
+                       word, dout, dvalid, cal_done));
+      else
+        failures++;
     end
   end
 
   always @(posedge clk) begin
     if (checking_outputs && dvalid && !cal_done)
       fail("dvalid while cal_done is low");
+  end
+
+  always @(posedge dvalid) begin
+    if (sleeping)
+      fail("dvalid rose in sleep");
   end
 
   // Record each edge that ends a cycle with trk_a or cal_in
@@ -234,7 +160,7 @@ module flowcal_logic_tb;
 
   function automatic int ideal_code(input real volts);
     real x;
-    x = 512.0 + 512.0 * volts / VREF;
+    x = 512.0 + 512.0 * volts / vref;
     if (x < 0.0)
       return 0;
     if (x > 1023.0)
@@ -248,8 +174,8 @@ module flowcal_logic_tb;
     shift = 0.0;
     product = 1.0;
     for (int k = 1; k <= 9; k++) begin
-      product = product * gain[(k % 2 == 1) ? 0 : 1];
-      shift = shift + residue_offset[(k % 2 == 1) ? 0 : 1] / product;
+      product = product * stage.gain_of((k % 2 == 1) ? 0 : 1);
+      shift = shift + stage.residue_offset((k % 2 == 1) ? 0 : 1) / product;
     end
     return shift;
   endfunction
@@ -273,6 +199,12 @@ module flowcal_logic_tb;
       check_level(levels[i], shift, 1);
   endtask
 
+  // Step the input across the full scale, off the code centres
+  task automatic check_ramp(input real shift);
+    for (int i = 0; i < 31; i++)
+      check_level(-0.2953 + 0.01969 * i, shift, 1);
+  endtask
+
   // Compare the calibration words with the stage
   // A single pass without averaging keeps the noise and quantisation of one conversion per point
   localparam real WORD_TOLERANCE = (AVERAGE > 1) ? 0.002 : 0.004;
@@ -285,40 +217,50 @@ module flowcal_logic_tb;
       g   = SCALE / $itor(dut.inv_gain[b]);
       a   = SCALE / $itor(dut.inv_alpha[b]);
       $display("  bank %s: K1 %.5f (%.5f)  K2 %.5f (%.5f)  G %.5f (%.5f)  alpha %.5f (%.5f)",
-               b ? "B" : "A", neg, step_neg[b], pos, step_pos[b], g, gain[b], a, alpha(b));
-      if ((neg - step_neg[b]) ** 2 > tolerance ** 2 || (pos - step_pos[b]) ** 2 > tolerance ** 2
-          || (g - gain[b]) ** 2 > (2.0 * tolerance) ** 2 || (a - alpha(b)) ** 2 > tolerance ** 2)
+               b ? "B" : "A", neg, stage.step_neg(b), pos, stage.step_pos(b), g, stage.gain_of(b),
+               a, stage.alpha(b));
+      if ((neg - stage.step_neg(b)) ** 2 > tolerance ** 2
+          || (pos - stage.step_pos(b)) ** 2 > tolerance ** 2
+          || (g - stage.gain_of(b)) ** 2 > (2.0 * tolerance) ** 2
+          || (a - stage.alpha(b)) ** 2 > tolerance ** 2)
         fail($sformatf("bank %0d words off by more than %g", b, tolerance));
     end
   endtask
 
-  // Build a flip-around bank from its capacitor ratio, settling factor and reference errors
-  task automatic set_bank(input int b, input real ratio, input real settle,
+  // Set a bank from its capacitors, OTA gain and DAC level errors
+  localparam real UNIT = 500.0e-15;
+  localparam real PARASITIC = 150.0e-15;
+
+  task automatic set_bank(input int b, input real ratio, input real ota_gain,
                           input real neg_error, input real pos_error);
-    gain[b]     = (1.0 + ratio) * settle;
-    step_neg[b] = ratio * settle * (1.0 + neg_error);
-    step_pos[b] = ratio * settle * (1.0 + pos_error);
+    stage.set_bank(b, UNIT, ratio * UNIT, PARASITIC, ota_gain, 0.0);
+    stage.set_dac(b, neg_error, pos_error);
   endtask
 
+  // Give a bank the OTA offset that moves its residue by the given volts
+  task automatic set_residue_offset(input int b, input real volts);
+    stage.ota_offset[b] = volts * stage.beta(b) / stage.alpha(b);
+  endtask
+
+  // Choose an ideal stage or one that calibration must correct
+  // The non-ideal stage is set well beyond the design's errors to stress the calibration:
+  // C2 4% off C1, OTA gains under the specification's 66 dB, DAC levels 0.8% off and
+  // comparator offsets of about 40 mV. An OTA gain of 1e12 makes the ideal stage's alpha 1.
   task automatic set_stage(input bit ideal);
     if (ideal) begin
-      set_bank(0, 1.0, 1.0, 0.0, 0.0);
-      set_bank(1, 1.0, 1.0, 0.0, 0.0);
-      offset_hi = 0.0;
-      offset_lo = 0.0;
+      set_bank(0, 1.0, 1.0e12, 0.0, 0.0);
+      set_bank(1, 1.0, 1.0e12, 0.0, 0.0);
+      stage.set_comparators(0.0, 0.0);
     end else if (PASSES > 1) begin
-      set_bank(0, 1.040, 0.997, 0.008, -0.007);
-      set_bank(1, 0.965, 0.998, -0.006, 0.006);
-      offset_hi = 0.041;
-      offset_lo = -0.035;
+      set_bank(0, 1.040, 800.0, 0.008, -0.007);
+      set_bank(1, 0.965, 1200.0, -0.006, 0.006);
+      stage.set_comparators(0.041, -0.035);
     end else begin
       // A single pass relies on near-ideal backend words
-      set_bank(0, 1.0018, 0.9989, 0.0005, -0.0005);
-      set_bank(1, 0.9985, 0.9989, -0.0004, 0.0004);
-      offset_hi = 0.041;
-      offset_lo = -0.035;
+      set_bank(0, 1.0018, 2100.0, 0.0005, -0.0005);
+      set_bank(1, 0.9985, 2100.0, -0.0004, 0.0004);
+      stage.set_comparators(0.041, -0.035);
     end
-    residue_offset = '{0.0, 0.0};
   endtask
 
   task automatic reset_dut();
@@ -369,7 +311,7 @@ module flowcal_logic_tb;
     // Reset and calibrate
     $display("reset and power-up calibration, ideal stage");
     set_stage(1'b1);
-    noise_uv = 100;
+    stage.set_noise(100.0e-6, 100.0e-6, 1234);
     reset_dut();
     checking_outputs = 1'b1;
     released = $realtime;
@@ -398,8 +340,10 @@ module flowcal_logic_tb;
     // Clamp over-range inputs, never wrap
     $display("over-range inputs");
     check_level(0.3300, 0.0, 1);
-    check_level(VREF, 0.0, 1);
+    check_level(vref, 0.0, 1);
+    check_level(0.4500, 0.0, 1);
     check_level(-0.3300, 0.0, 1);
+    check_level(-0.4500, 0.0, 1);
 
     if (PASSES > 0) begin
       // Request a calibration with a non-ideal stage
@@ -428,18 +372,31 @@ module flowcal_logic_tb;
 
       wait_cal_done(CAL_CYCLES + 100);
       check_words(WORD_TOLERANCE);
-      check_levels(0.0);
+      $display("conversions across the full scale, non-ideal stage");
+      check_ramp(0.0);
 
       // Move points b, c, e and f past the range edge with residue offsets
       $display("residue offsets of +5 mV and -5 mV");
-      residue_offset = '{0.005, -0.005};
+      set_residue_offset(0, 0.005);
+      set_residue_offset(1, -0.005);
       cal = 1'b1;
       cycles(4);
       cal = 1'b0;
       wait_cal_done(CAL_CYCLES + 100);
       check_words(WORD_TOLERANCE);
       check_levels(offset_shift());
-      residue_offset = '{0.0, 0.0};
+
+      $display("residue offsets of -5 mV and +5 mV");
+      set_residue_offset(0, -0.005);
+      set_residue_offset(1, 0.005);
+      cal = 1'b1;
+      cycles(4);
+      cal = 1'b0;
+      wait_cal_done(CAL_CYCLES + 100);
+      check_words(WORD_TOLERANCE);
+      check_levels(offset_shift());
+      set_residue_offset(0, 0.0);
+      set_residue_offset(1, 0.0);
 
       // Pulse pd between clock edges during point f of bank A
       $display("pd pulse between clock edges during calibration");
@@ -464,6 +421,26 @@ module flowcal_logic_tb;
       check_levels(0.0);
     end
 
+    // Pulse pd between clock edges in the middle of a conversion
+    $display("pd pulse between clock edges during a conversion");
+    vin = -0.1234;
+    @(word_taken);
+    while (!(dut.state == dut.RUN && !dut.calibrating && dut.cycle == 5))
+      @(posedge clk);
+    #10;
+    pd = 1'b1;
+    #5;
+    if (word != 0)
+      fail("word not idle during the pd pulse");
+    #25;
+    pd = 1'b0;
+    released = $realtime;
+    mark_sampling();
+    check_wake(released, 400.0, 450.0, CONVERT_START);
+    if (!cal_done)
+      fail("cal_done lost in a pd pulse");
+    check_levels(0.0);
+
     // Raise and release pd with the clock stopped
     $display("pd with the clock stopped");
     vin = 0.1111;
@@ -485,13 +462,43 @@ module flowcal_logic_tb;
     check_wake(released, 400.0, 450.0, CONVERT_START);
     check_levels(0.0);
 
+    // Stop the clock just after a dvalid edge, then sleep
+    $display("dvalid cleared in sleep");
+    vin = 0.2002;
+    next_valid(code, 200);
+    clock_run = 1'b0;
+    #100;
+    if (!dvalid)
+      fail("dvalid fell with the clock stopped before pd");
+    pd = 1'b1;
+    #1;
+    if (dvalid)
+      fail("dvalid still high 1 ns after pd with the clock stopped");
+    sleeping = 1'b1;
+    #500;
+    if (dvalid)
+      fail("dvalid high in sleep with the clock stopped");
+    clock_run = 1'b1;
+    #400;
+    if (dvalid)
+      fail("dvalid high in sleep with the clock running");
+    sleeping = 1'b0;
+    pd = 1'b0;
+    released = $realtime;
+    mark_sampling();
+    check_wake(released, 400.0, 450.0, CONVERT_START);
+    check_levels(0.0);
+
     if (PASSES > 0) begin
-      // Change to low power
-      $display("speed change to low power");
-      @(negedge clk);
+      // Change to low power in the middle of a conversion
+      $display("speed change to low power during a conversion");
+      vin = 0.0444;
+      while (!(dut.state == dut.RUN && !dut.calibrating && dut.cycle == 4))
+        @(posedge clk);
+      #17;
       speed = 1'b0;
       period = 200.0;
-      cycles(5);
+      cycles(4);
       #1;
       if (cal_done)
         fail("cal_done still set after a speed change");
@@ -536,19 +543,17 @@ module flowcal_logic_tb;
     end
 
     $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    if (failures != 0 || unknown_outputs != 0)
-      $fatal(1, "FAIL: flowcal_logic_tb");
-    $display("PASS: flowcal_logic_tb");
+    if (failures == 0)
+      $display("PASS: flowcal_logic_tb");
+    else
+      $display("FAIL: flowcal_logic_tb");
     $finish;
   end
 
-  // Bound the run time
+  // Bound the run time, and give no figure when it runs out
   initial begin
     #(200.0 * (CAL_CYCLES + 20000) * 8.0);
-    $display("failures = %0d", failures + 1);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $fatal(1, "FAIL: flowcal_logic_tb timed out");
+    $fatal(1, "FAIL: flowcal_logic_tb timed out with %0d failures so far", failures);
   end
 
 endmodule

@@ -306,8 +306,11 @@ module flowcal_logic #(
     end
   end
 
-  // Hold the word idle while the sleep flag is set, without waiting for a clock
-  assign word = sleep_flag ? 12'd0 : word_held;
+  // Hold the word idle and clear dvalid while the sleep flag is set, without waiting for a clock
+  logic dvalid_held;
+
+  assign word   = sleep_flag ? 12'd0 : word_held;
+  assign dvalid = dvalid_held & ~sleep_flag;
 
   // Hold the calibration words per bank
   logic signed [WIDTH-1:0] step_neg   [2];
@@ -411,11 +414,11 @@ module flowcal_logic #(
       job_bank_end <= 1'b0;
       job_bank     <= 1'b0;
       dout         <= '0;
-      dvalid       <= 1'b0;
+      dvalid_held  <= 1'b0;
       update_start <= 1'b0;
       update_bank  <= 1'b0;
     end else begin
-      dvalid       <= 1'b0;
+      dvalid_held  <= 1'b0;
       update_start <= 1'b0;
 
       if (flush) begin
@@ -446,8 +449,8 @@ module flowcal_logic #(
         job_decisions[10] <= 2'b00;
 
         if (last_step && !job_cal) begin
-          dout   <= code;
-          dvalid <= cal_done;
+          dout        <= code;
+          dvalid_held <= cal_done;
         end
 
         if (last_step && job_cal && job_counted) begin
