@@ -25,10 +25,12 @@ build/spice/%.spice: xschem/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $< has missing symbols"; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+include model/model.mk
+include flow/flow.mk
 
 # MDAC core layout (Magic), written to build/layout in one run
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_LEAVES := cap_array mdac_switches ota cmfb
+LAYOUT_LEAVES := cap_array mdac_switches ota cmfb point_load
 LAYOUT_CELLS := $(LAYOUT_LEAVES) mdac_core
 LAYOUT_TCL   := $(wildcard layout/*.tcl)
 
@@ -67,13 +69,23 @@ wake: all
 test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails; the pending list is printed after them
+# Both configurations run side by side, the core's on two cores and the models configuration
+# on all but one, so the core's runs finish while the longest whole-circuit run still goes.
+# Each line of output names its configuration, and the pending list is printed after both.
 check: test layout
-	@status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run $(CORE_CONFIG) -j $(CORE_JOBS) || status=1; \
+	@status=0; rm -f build/check-models.status build/check-core.status; \
+	{ signoff run $(CONFIG) -j $(MODELS_JOBS) 2>&1; echo $$? > build/check-models.status; } | sed -u 's/^/[models] /' & \
+	{ signoff run $(CORE_CONFIG) -j $(CHECK_CORE_JOBS) 2>&1; echo $$? > build/check-core.status; } | sed -u 's/^/[core] /'; \
+	wait; \
+	for run in models core; do \
+	  test "$$(cat build/check-$$run.status 2>/dev/null)" = 0 || { echo "check: $$run configuration failed"; status=1; }; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+NPROC := $(shell nproc)
+CHECK_CORE_JOBS ?= 2
+MODELS_JOBS ?= $(shell n=$$(( $(NPROC) - 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 # The drawn core's own configuration: DRC, LVS, extraction and its rows on the extracted core
 CORE_CONFIG := signoff/mdac_core.toml

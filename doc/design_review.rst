@@ -36,7 +36,7 @@ The plan was read against the specification by reviewers who took no part in it.
      - A 30 ns ``pd`` pulse between clock edges during point f, or ``pd`` with the clock stopped: the logic never sees it and keeps a calibration word that is off by 0.016 in G.
      - serious
      - ``pd`` sets an asynchronous flag that aborts the conversion or calibration pass, cleared after the synchronised release. An aborted pass restarts from its first point.
-     - logic testbench cases for a pulse between edges and for a stopped clock
+     - logic bench cases for ``pd`` pulses between edges (during calibration and during a conversion) and for a stopped clock
    * - 6
      - Slow cold corner with a start-up branch that does not fire: the bias current stays at leakage and "within 10% of final" is true at once.
      - serious
@@ -56,7 +56,7 @@ The plan was read against the specification by reviewers who took no part in it.
      - An input at +Vref reconstructs to 1024.06 and wraps to code 0.
      - minor
      - The code is clamped to 0 and 1023.
-     - logic testbench over-range case
+     - logic bench over-range cases at ±0.33 V, ±0.45 V and the pin reference (within 1 LSB of 0 or 1023, never wrapped)
    * - 10
      - The logic runs in d_cosim and draws no simulated current, so the supply row misses its share.
      - minor
@@ -167,3 +167,53 @@ The first cut was read whole and rerun at typ and slow_cold with the first-stage
      - serious
      - Open. With every wiring capacitor of the extraction set to zero the loop deck gives the schematic's 62.9 degrees at typ; the first-stage outputs' wiring takes about half of the loss and the rest is spread over the fold nodes, bias nets and output stage. Cc at 1.43 pF met the phase margin extracted (73.4 degrees least), the settling extracted at typ, slow and fast, and every OTA and CMFB row at the crossings, but took the whole circuit's four-level error at slow_cold from 1.62 to 2.30 LSB, so it was not kept. Three attempts on the extracted settling (Cc, its series resistor, the class-AB gate resistor) leave slow_cold at 0.825 mV at best. ``doc/notes/core-extracted-loop.md``.
      - signoff/mdac_core.toml; ota_loop, cmfb_loop, settling and convert_corners by hand with each value; pending list (mdac_core:spec:ota_phase_margin, mdac_core:spec:residue_settling)
+
+Review of the drawn core
+------------------------
+
+The corners work and the drawn core were read whole, and the settling, convert and wake decks were rerun with inner nodes saved, with the control word forced to each calibration cycle, and under a dozen simulator settings. Each row below is a case found there, with the change made and the run that covers it. Figures are from ``signoff sim`` on the schematic, Cc at 0.86 pF, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - convert_corners at typ and fast: −1.30 and +1.30 LSB at ±0.28 V. The ladder draws 34 to 42 µA through the bench's 10 Ω per side, so refp − refn at the pins is 0.25% below 0.3 V, and the codes were compared with the bench's 0.3 V.
+     - serious
+     - Every whole-circuit deck records v(refp) − v(refn) at the pins, and ``scripts/codes.py`` takes the ideal codes from the pin reference over the cycle before each sampling edge. A pin reference more than 2% from the bench's fails the measurement.
+     - ``tests/test_codes.py`` (a record with the pins 0.3% low, which the old measurement misses by 1.4 LSB); function and function_typ rows
+   * - 30
+     - In a calibration point cycle the sampling bank holds C1 alone, so the OTA drives half the load of a conversion cycle and the calibration measures a differently settled stage.
+     - serious
+     - ``point_load`` (schematic and layout) loads each output with 500 fF through a gate like C2's in the point cycle only, driven by a NAND of phase 2, RES and C1ONLY in ``phase_gen``, and reset to vcm in phase 1. Point f with conversion loading and as a point cycle settle within 7 µV of each other at slow_cold at 0.86 pF and within 38 µV at 1.43 pF; without the load they were within 8 and 3 µV in the same copies, so the −742 against −152 µV that led to the change was not reproduced. ``doc/notes/point-cycle-load.md``.
+     - settling bench, excitation 7 (point f as a point cycle); signoff/mdac_core.toml DRC and LVS
+   * - 31
+     - One settling step does not bound the residue error of a conversion: at slow_cold +Vref/4 with code +1 gives +0.90 mV and −Vref/4 with code −1 gives −0.77 mV at 24 ns, against +0.26 mV for the full-scale step.
+     - serious
+     - Open. The settling bench runs seven excitations in one deck (the full-scale step, ±Vref/4 with code ±1, zero with code ±1, points b and f), none beyond ±Vref, and prints the worst as ``worst_error_mv``, held at 0.4 mV by a row of the project's own in both configurations. The saved nodes show a ring of about 30 ns period in the differential residue that the reference and the output common mode do not explain. ``doc/notes/settling-excitations.md``.
+     - settling bench at every corner, schematic and extracted; pending list (settling_worst)
+   * - 32
+     - A held calibration point remembers the residue before it: point f read +299.46 mV after point f and +298.81 mV after point b at slow_cold.
+     - minor
+     - Open. The pin reference had settled within 1 µV, and doubling C1's reference gates moved the reading by 72 µV only. ``doc/notes/point-cycle-load.md``.
+     - copies of the settling deck at slow_cold
+   * - 33
+     - ``pd`` rises and the clock stops right after a ``dvalid`` edge, so ``dvalid`` stays high through the whole sleep.
+     - minor
+     - ``dvalid`` is the registered flag ANDed with the sleep flag, as the word is held idle, so it falls with ``pd`` without a clock. ``doc/notes/logic-dvalid-sleep.md``.
+     - logic bench, case "dvalid cleared in sleep"
+   * - 34
+     - With XSPICE devices present ngspice sets the truncation tolerance to 1, so ``.option trtol`` never acted on the whole-circuit decks.
+     - serious
+     - Open. ``set xtrtol=7`` with KLU took 57% of the wake deck's CPU time with identical codes, but stopped convert_corners at 1.4 to 1.7 µs at typ and slow_cold ('Timestep too small'); without KLU it stopped slow_cold at 12.4 µs. A missing whole-circuit figure fails its row, so the decks keep ngspice's setting. ``doc/notes/whole-circuit-run-time.md``.
+     - convert_corners and wake at typ and slow_cold, copies outside CI; pending list (ci_time)
+   * - 35
+     - A dummy load in the first backend cycle of a calibration, where the bank under calibration already samples on C1 and C2, would load 2.3 pF against 1.8 pF.
+     - minor
+     - The load's drive takes C1ONLY, which the logic sets in the point cycle only.
+     - ``rtl/flowcal_logic.sv`` control word; settling bench excitations 6 and 7

@@ -259,14 +259,14 @@ C {sg13g2_pr/cap_cmim.sym} 2500 2400 0 0 {name=CBC model=cap_cmim w=14u l=14u m=
 C {lab_pin.sym} 2500 2370 0 0 {name=l157 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 2500 2430 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {300 fF holds vbc against the refresh charge} 2560 2310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CCP model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 0 {name=l159 sig_type=std_logic lab=rcp}
 C {lab_pin.sym} 0 2830 0 0 {name=l160 sig_type=std_logic lab=outp}
-T {Cc = 0.86 pF into the fold node (indirect compensation): no right-half-plane zero, so no nulling device; set by settling at slow_cold against phase margin at the typical process, 1.32 V and 85 C} 60 2710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {Cc = 1.43 pF into the fold node (indirect compensation): no right-half-plane zero, so no nulling device; 0.86 pF left the drawn core's loop at 52 to 57 degrees, and 1.43 pF keeps 73 degrees extracted with the four levels met at slow_cold} 60 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 2800 0 0 {name=CCN model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2770 0 0 {name=l161 sig_type=std_logic lab=rcn}
 C {lab_pin.sym} 500 2830 0 0 {name=l162 sig_type=std_logic lab=outn}
-T {Cc = 0.86 pF into the fold node} 560 2710 0 0 0.2 0.2 {}
+T {Cc = 1.43 pF into the fold node} 560 2710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 2800 0 0 {name=RCP w=2u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2770 0 0 {name=l163 sig_type=std_logic lab=rcp}
 C {lab_pin.sym} 1000 2830 0 0 {name=l164 sig_type=std_logic lab=fp}

@@ -64,3 +64,15 @@ With Cc = 1.43 pF in the schematic and the layout (the layout reads its sizes fr
 The four-level row is a locked row that 0.86 pF meets, so 1.43 pF was not kept, and the design stays at 0.86 pF with the extracted phase margin and settling rows on the pending list. The whole-circuit gain error at slow_cold with the slower loop (ota_loop unity gain at slow_cold, fast speed, 43.9 MHz at 1.43 pF against 68.3 MHz at 0.86 pF in the clean-clone run of 1655f15) was not traced yet: the settling bench's single step settles within 0.08 mV at 24 ns, so the error comes from a step that the bench does not take (the input sampling phase, or the calibration's held points), which is where the next attempt starts. An intermediate value (1.09 pF, which met the phase margin on the extracted core at the fast corner with 63.4 degrees) was not run in the whole circuit.
 
 What is left at slow_cold on the extracted core is the slow-corner bias current (half of typical there; note Residue settling at the slow corners, three attempts) and the common-mode recovery after the large-signal overshoot.
+
+## Result after the pin reference and the point-cycle load: 1.43 pF kept
+
+The 2.304 LSB above was read against the bench's 0.3 V, while the pins sit at 299.308 mV at slow_cold, 0.23% lower, so about half of the +0.48% gain error was the comparison itself. The codes at the ends also moved by one each (33 and 991 against 32 and 992) once the point-cycle load was in; which of the two changes moved them was not run apart. With `scripts/codes.py` taking the ideal codes from the pins and the point-cycle load in the core, `signoff sim signoff/flowcal_adc.toml convert_corners --corner slow_cold` on scratch copies of the tree (schematic, one run per value, 47 to 48 CPU-minutes each) gave:
+
+| Cc | codes at −279.90, −75.22, +75.22, +279.90 mV | ideal | largest error |
+|---|---|---|---|
+| 0.86 pF (24 µm) | 33, 383, 641, 991 | 33.20, 383.32, 640.68, 990.80 | 0.319 LSB |
+| 1.17 pF (28 µm) | 32, 383, 641, 991 | as above | 1.200 LSB |
+| 1.43 pF (31 µm) | 33, 383, 641, 991 | as above | 0.319 LSB |
+
+1.43 pF meets the four-level row at slow_cold with the same codes as 0.86 pF, and it met the phase margin on the extracted core with 73.4 degrees least and every OTA and CMFB row at the crossings (above). So the design now takes Cc = 1.43 pF, as the rule for choosing it asks: the value that meets ota_phase_margin extracted at every corner and speed with the function rows met. 1.17 pF lost one code at −279.90 mV; why the middle value does worse than both ends was not traced. The Miller fault's patch now takes 31 µm to 15.5 µm, a quarter of the area again.
