@@ -16,7 +16,7 @@ The plan was read against the specification by reviewers who took no part in it.
      - Typical corner, 66 dB OTA gain, 2 mV residue offset: calibration point f lands at 301.7 mV, beyond the 298.3 mV that the same stage can digitise, so K1, K2 and G read 0.66% low (53.5 dB).
      - serious
      - The bank that takes a calibration residue samples it on C1 alone, so the first backend cycle has gain G − K and resolves ±2 Vref. Calibration conversions run 13 cycles. The model carries each sample's residue offset.
-     - ``c1only`` word bit in ``phase_gen`` and ``mdac_switches``; convert bench at typical; model sndr row under mismatch (not built yet); logic bench case with ±5 mV residue offsets
+     - ``c1only`` word bit in ``phase_gen`` and ``mdac_switches``; convert bench at typical; model sndr row under mismatch, each sample with its own OTA offset from the stage network's trim; logic bench cases with ±5 mV residue offsets
    * - 2
      - Slow corner, fast speed, 300 mV step with the second pole at 1.73·β·ωu (60 degrees): the two-pole loop leaves 1.08 mV at 24 ns against 0.4 mV.
      - serious
@@ -61,7 +61,7 @@ The plan was read against the specification by reviewers who took no part in it.
      - The logic runs in d_cosim and draws no simulated current, so the supply row misses its share.
      - minor
      - The supply row covers the transistor circuit. The datasheet adds the flow's power report.
-     - flow power figure in the datasheet (not built yet)
+     - the flow script's power report (2.20 mW at typ on the globally routed logic, doc/notes/logic-flow.md) in the datasheet; pending list (logic_power)
    * - 11
      - Drawing C2 smaller than C1 to keep the edge points in range clips all four of them.
      - minor
@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who took no part in it.
      - The routed logic's clock-to-output at 1.08 V slow can exceed 1 ns, so the word latch first passes the old word in phase 1 and bank A's top plates close again after its sampling edge.
      - serious
      - Every sampling top plate is driven by the early phase 2 alone, never in phase 1, so a word that arrives late in phase 1 cannot close a top plate. The latest arrival of the word is the start of phase 2, to be constrained from the clock pin in the logic's flow.
-     - convert bench; the flow's output-delay constraint (not built yet)
+     - convert bench; ``flow/flowcal_logic.sdc`` constrains the word to arrive 10 ns after the clock pin, clock tree included, the late_word row's case; no routed figure yet (pending list, flow)
 
 Review of the first cut
 -----------------------
@@ -217,3 +217,23 @@ The corners work and the drawn core were read whole, and the settling, convert a
      - minor
      - The load's drive takes C1ONLY, which the logic sets in the point cycle only.
      - ``rtl/flowcal_logic.sv`` control word; settling bench excitations 6 and 7
+   * - 36
+     - With the codes and the point cycle repaired, which Cc meets both the extracted phase margin and the function rows? 0.86 pF leaves the extracted loop at 52 to 57 degrees, and 1.43 pF had read 2.30 LSB at slow_cold against the bench's reference.
+     - serious
+     - convert_corners at slow_cold with the pin-reference codes and the point load: 0.319 LSB at 0.86 pF, 1.200 LSB at 1.17 pF, 0.319 LSB at 1.43 pF. Cc is now 1.43 pF: four levels 0.896 / 0.787 / 0.319 / 1.025 LSB at typ / slow / slow_cold / fast, wake 415.1 / 415.3 / 415.3 / 415.0 ns, extracted loop 73.6 / 73.9 degrees at typ / fast (``signoff sim`` runs before the clean-clone run). The Miller fault now takes 31 µm to 15.5 µm. ``doc/notes/core-extracted-loop.md``.
+     - convert_corners, wake, core_ota_loop at every corner; fault ota_miller_quarter
+   * - 37
+     - The model's agreement at the seven points could not tell a model that takes the held points through the normal input path, or swaps the banks, from the right one, and depended on which Vref it took.
+     - serious
+     - The model bench compares the seven points of both banks also on a netlist with bank A's C2 2% large and bank B's C1 2% small (agreement_mismatch, a row of the project's own), and takes Vref from the pins of its stage transient, which loads them with the ladder and the bench's 10 Ω (``vref_v`` printed). Both agreement rows miss (1.06 to 4.90 mV, 1.08 mV) on the stage's memory of the previous cycle (row 32). ``doc/notes/model-agreement.md``.
+     - model bench, nominal runs; pending list (model_agreement, agreement_mismatch)
+   * - 38
+     - The model with the stage's noise from ``.noise`` gives 55.2 to 55.5 dB against the 56 dB row at Cc = 0.86 pF: the OTA's residue noise is ten times the budget's OTA line (a noise factor of about 7 against 1.5).
+     - serious
+     - Open. Cc = 1.43 pF (row 36) took the worst of the 40 runs to 55.73 dB, at slow and fast speed. A lower noise factor in the OTA's folding sinks and cascode sources is the next step. ``doc/notes/model-noise.md``.
+     - model bench, 40 runs; pending list (sndr)
+   * - 39
+     - The logic, about 19,500 cells with three 24 by 24 multipliers and 797 flip-flops, does not route in the stock flow within a usable time, and takes 2.20 mW at typ and 20 MHz against the 0.4 mW budgeted.
+     - serious
+     - Open. The flow script and its constraints are built (``make flow``) but not a bench of the configuration. ``doc/notes/logic-flow.md``.
+     - pending list (flow, flow rows, logic_power)

@@ -11,3 +11,7 @@ Chains through the C1-only path (the sampling bank on C1 alone, from the OTA out
 ## Next step
 
 Save the bottom plates of both banks' C1 and C2, both summing nodes and the reference pins through a held-level cycle that follows a ±300 mV residue, and find where the 0.24% is kept. In the product it makes each held level depend on the last residue of the conversion before it, so it also reaches the calibration words. The model_agreement row stays on the pending list until then.
+
+## With Cc at 1.43 pF
+
+With Cc = 1.43 pF the nominal runs of the model bench gave 1.06 / 1.32 mV at typ (low power / fast speed), 1.84 / 1.48 mV at slow, 4.90 / 2.80 mV at slow_cold and 1.11 mV at fast and fast speed, and the fixed capacitor draw 1.08 mV at typ and fast speed (`signoff sim signoff/flowcal_adc.toml model`, schematic). The larger Cc made the memory larger. The settling bench shows the same memory as a slow tail in the point cycles that follow a large swing of the held level (`settling-excitations.md`), and copies of it show that the pin reference and the RC of C1's reference gates are not where it is kept (`point-cycle-load.md`).

@@ -28,6 +28,22 @@ Schematic, Cc 0.86 pF, with the point-cycle load (`signoff sim` of settling, one
 
 The ±Vref/2 excitations miss 0.4 mV at slow_cold.
 
+## With Cc at 1.43 pF
+
+The design then took Cc = 1.43 pF (`core-extracted-loop.md`). The same bench, one `signoff sim` per corner, schematic and extracted core (capacitance only), signed error at 24 ns in mV:
+
+| excitation | schematic slow | schematic slow_cold | extracted typ | extracted slow | extracted slow_cold | extracted fast |
+|---|---|---|---|---|---|---|
+| 1 | +0.028 | −0.077 | +0.007 | +0.365 | +0.832 | −0.006 |
+| 2 | +0.128 | +0.140 | −0.028 | −0.123 | −0.748 | +0.003 |
+| 3 | −0.098 | −0.312 | −0.076 | −0.172 | −0.397 | −0.081 |
+| 4 | +0.180 | +0.513 | −0.040 | −0.062 | −0.063 | −0.021 |
+| 5 | −0.214 | −0.687 | −0.052 | −0.077 | −0.510 | −0.089 |
+| 6 | +0.430 | +1.277 | −0.031 | +0.183 | +0.454 | −0.021 |
+| 7 | −0.434 | −1.274 | −0.067 | −0.321 | −0.854 | −0.034 |
+
+The larger Cc settles the conversion excitations better on the schematic but the point cycles worse: points b and f miss at slow (0.43 mV) and slow_cold (1.28 mV), where the deck takes point b straight after a +Vref residue and point f straight after point b, so each held level swings by 600 mV. In a copy that takes point f after point f the point cycle settled within 0.02 mV at slow_cold (`point-cycle-load.md`), so the error grows with the held level's swing from the previous cycle. This is the memory of the previous cycle seen in settling, and the larger Cc holds more of it. On the extracted core the worst is 0.854 mV at slow_cold (point f) and 0.365 mV at slow (the full-scale step).
+
 ## What the saved nodes show
 
 A copy of the deck at slow_cold saved the outputs, the pins, the summing nodes, the CMFB control and vcm. For excitation 2 the residue error crosses zero at 16 ns, rises to +0.90 mV at 24 ns and falls back through +0.11 mV at 32 ns, and excitation 3 is its mirror (−0.81 mV at 22 ns). Excitation 1 has passed the same hump by 24 ns (+0.73 mV at 20 ns, −0.14 mV at 32 ns). So each residue carries a slow ring of about 30 ns period and a millivolt or so of amplitude, and the 24 ns sample falls on a different phase of it for each excitation.
