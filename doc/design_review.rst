@@ -220,12 +220,12 @@ The corners work and the drawn core were read whole, and the settling, convert a
    * - 36
      - With the codes and the point cycle repaired, which Cc meets both the extracted phase margin and the function rows? 0.86 pF leaves the extracted loop at 52 to 57 degrees, and 1.43 pF had read 2.30 LSB at slow_cold against the bench's reference.
      - serious
-     - convert_corners at slow_cold with the pin-reference codes and the point load: 0.319 LSB at 0.86 pF, 1.200 LSB at 1.17 pF, 0.319 LSB at 1.43 pF. Cc is now 1.43 pF: four levels 0.896 / 0.787 / 0.319 / 1.025 LSB at typ / slow / slow_cold / fast, wake 415.1 / 415.3 / 415.3 / 415.0 ns, extracted loop 73.6 / 73.9 degrees at typ / fast (``signoff sim`` runs before the clean-clone run). The Miller fault now takes 31 µm to 15.5 µm. ``doc/notes/core-extracted-loop.md``.
+     - convert_corners at slow_cold with the pin-reference codes and the point load: 0.319 LSB at 0.86 pF, 1.200 LSB at 1.17 pF, 0.319 LSB at 1.43 pF. Cc is now 1.43 pF: four levels 0.896 / 0.787 / 0.319 / 1.025 LSB at typ / slow / slow_cold / fast, wake 415.1 / 415.3 / 415.3 / 415.0 ns, extracted loop 73.3 degrees least (slow, low power), in the clean-clone run of 8c71c24. The Miller fault now takes 31 µm to 15.5 µm. ``doc/notes/core-extracted-loop.md``.
      - convert_corners, wake, core_ota_loop at every corner; fault ota_miller_quarter
    * - 37
      - The model's agreement at the seven points could not tell a model that takes the held points through the normal input path, or swaps the banks, from the right one, and depended on which Vref it took.
      - serious
-     - The model bench compares the seven points of both banks also on a netlist with bank A's C2 2% large and bank B's C1 2% small (agreement_mismatch, a row of the project's own), and takes Vref from the pins of its stage transient, which loads them with the ladder and the bench's 10 Ω (``vref_v`` printed). Both agreement rows miss (1.06 to 4.90 mV, 1.08 mV) on the stage's memory of the previous cycle (row 32). ``doc/notes/model-agreement.md``.
+     - The model bench compares the seven points of both banks also on a netlist with bank A's C2 2% large and bank B's C1 2% small (agreement_mismatch, a row of the project's own), and takes Vref from the pins of its stage transient, which loads them with the ladder and the bench's 10 Ω (``vref_v`` printed). Both agreement rows miss (0.68 to 4.90 mV, 1.08 mV) on the stage's memory of the previous cycle (row 32). ``doc/notes/model-agreement.md``.
      - model bench, nominal runs; pending list (model_agreement, agreement_mismatch)
    * - 38
      - The model with the stage's noise from ``.noise`` gives 55.2 to 55.5 dB against the 56 dB row at Cc = 0.86 pF: the OTA's residue noise is ten times the budget's OTA line (a noise factor of about 7 against 1.5).
