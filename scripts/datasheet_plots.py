@@ -14,7 +14,13 @@ import kest  # noqa: E402
 import model_sndr  # noqa: E402
 
 
-def save(figure, path):
+def save(figure, axis, path, xlabel, ylabel, ylim, title):
+    # label, grid and write one picture
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_ylim(*ylim)
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -30,12 +36,8 @@ def plot_spectrum(args):
     frequency = np.arange(1, len(power)) / len(record) * args.rate / 1e6
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.plot(frequency, decibels, linewidth=0.6, color='0.2')
-    axis.set_xlabel('frequency (MHz)')
-    axis.set_ylabel('power below the signal (dB)')
-    axis.set_ylim(-130, 5)
-    axis.set_title('%s, %d codes, SNDR %.2f dB' % (args.title, len(record), sndr), fontsize=9)
-    axis.grid(alpha=0.3)
-    save(figure, args.png)
+    save(figure, axis, args.png, 'frequency (MHz)', 'power below the signal (dB)', (-130, 5),
+         '%s, %d codes, SNDR %.2f dB' % (args.title, len(record), sndr))
 
 
 def plot_codes(args):
@@ -55,12 +57,7 @@ def plot_codes(args):
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.axhline(0, color='0.6', linewidth=0.8)
     axis.plot(levels, errors, 'o', color='0.2')
-    axis.set_xlabel('input (mV, differential)')
-    axis.set_ylabel('code minus ideal (LSB)')
-    axis.set_ylim(-2.5, 2.5)
-    axis.set_title(args.title, fontsize=9)
-    axis.grid(alpha=0.3)
-    save(figure, args.png)
+    save(figure, axis, args.png, 'input (mV, differential)', 'code minus ideal (LSB)', (-2.5, 2.5), args.title)
 
 
 def plot_residue(args):
@@ -79,12 +76,7 @@ def plot_residue(args):
         axis.plot((time[window] - start) * 1e9, (residue[window] - final) * 1e3, **style)
     axis.axvline(24, color='0.4', linestyle='--', linewidth=0.8)
     axis.axhspan(-0.4, 0.4, color='0.9')
-    axis.set_xlabel('time into the amplifying phase (ns)')
-    axis.set_ylabel('residue minus final (mV)')
-    axis.set_ylim(-3, 3)
-    axis.set_title(args.title, fontsize=9)
-    axis.grid(alpha=0.3)
-    save(figure, args.png)
+    save(figure, axis, args.png, 'time into the amplifying phase (ns)', 'residue minus final (mV)', (-3, 3), args.title)
 
 
 def main(argv=None):
