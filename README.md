@@ -85,7 +85,7 @@ Every figure below is from the clean-clone `.ci/run` of commit 8c71c24 (`build/s
 | model agreement on a fixed capacitor draw, typ, fast speed (mV) | ≤ 0.6 | 1.08 | | | | project row, missed |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | | met (RTL) |
 | route violations, slack at slow and fast with 5% derate | 0, ≥ 0, ≥ 0 | | | | | no routed design yet |
-| residue settling at 24 ns, extracted core (mV) | ≤ 0.4 | 0.006 | 0.365 | 0.832 | 0.006 | extracted; missed at slow_cold |
+| residue settling at 24 ns, extracted core (mV) | ≤ 0.4 | 0.007 | 0.365 | 0.832 | 0.006 | extracted; missed at slow_cold |
 | worst of the seven excitations, extracted core (mV) | ≤ 0.4 | 0.076 | 0.365 | 0.854 | 0.089 | extracted, project row; missed at slow_cold |
 | OTA DC gain in the extracted core, fast / low power (dB) | ≥ 66 | 72.97 / 73.71 | 69.28 / 70.95 | 75.24 / 78.39 | 75.56 / 76.52 | extracted; met |
 | OTA phase margin in the extracted core, fast / low power (deg) | ≥ 60 | 75.0 / 73.6 | 74.7 / 73.3 | 79.6 / 77.6 | 75.6 / 73.9 | extracted; met |

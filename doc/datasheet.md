@@ -64,7 +64,7 @@ Figures from the clean-clone `.ci/run` of commit 8c71c24; schematic means the le
 | largest code error, ten levels after calibration (LSB) | ≤ 2 | 0.622 | | | | schematic, whole circuit |
 | SNDR after calibration, −1 dBFS, worst of nominal and 4 samples, both speeds (dB) | ≥ 56 | 56.07 | 55.73 | 56.65 | 56.10 | model |
 | release from power-down to the first valid conversion (ns) | ≤ 500 | 415.1 | 415.3 | 415.3 | 415.0 | schematic, whole circuit |
-| residue error 24 ns into the amplifying phase, full-scale step (mV) | ≤ 0.4 | 0.006 | 0.365 | 0.832 | 0.006 | extracted |
+| residue error 24 ns into the amplifying phase, full-scale step (mV) | ≤ 0.4 | 0.007 | 0.365 | 0.832 | 0.006 | extracted |
 | OTA DC gain, fast / low power (dB) | ≥ 66 | 72.97 / 73.71 | 69.28 / 70.95 | 75.24 / 78.39 | 75.56 / 76.52 | extracted |
 | OTA phase margin, fast / low power (deg) | ≥ 60 | 75.0 / 73.6 | 74.7 / 73.3 | 79.6 / 77.6 | 75.6 / 73.9 | extracted |
 | comparator offset, mean ± 3σ of 30 samples (mV) | ± 45 | −20.9 / +21.2 | −24.3 / +24.5 | −19.9 / +20.1 | −18.6 / +18.9 | schematic |
@@ -92,6 +92,10 @@ The model's spectrum of a −1 dBFS sine over 4096 conversions at typ and fast s
 ![Code error against input](codes_slow_cold.png)
 
 Code error against the input for the four levels at slow_cold after one calibration pass, whole circuit on the schematic (convert_corners in the clean-clone run), ideal codes from the reference at the pins, drawn by `scripts/datasheet_plots.py codes`.
+
+![Residue settling at slow_cold](residue_slow_cold.png)
+
+The residue against its final value through the first 60 ns of each of the settling bench's seven amplifying phases at slow_cold, fast speed, schematic (a copy of the settling deck that also writes its residue, run once with `signoff sim` after the clean-clone run and giving its figures), drawn by `scripts/datasheet_plots.py residue`. The grey band is the 0.4 mV row at 24 ns (dashed). Point b (dark) follows a +Vref residue and is still 1.28 mV high at 24 ns; this is the miss described under Open items.
 
 ![MDAC core layout](layout_mdac_core.png)
 
