@@ -141,7 +141,7 @@ The clean-clone `.ci/run` of commit 8c71c24 (a fresh `git clone` beside the shar
 | wake (3.06 µs), each corner | about 11.5 |
 | settling (seven excitations, 1.8 µs), each corner | about 4.5 on the schematic, about 8 extracted |
 | model, its 40 runs | about 115 |
-| signoff/mdac_core.toml, whole run | about 70, from the same runs made one at a time in this session (the run-wide figure is not split by configuration) |
+| signoff/mdac_core.toml, whole run | about 70, from the same runs made one at a time before the clean-clone run (the run-wide figure is not split by configuration) |
 | whole `.ci/run`, clean clone of 8c71c24 | 514, against the plan's budget of 200 |
 
 ## Using the project

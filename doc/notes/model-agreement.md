@@ -14,4 +14,4 @@ Save the bottom plates of both banks' C1 and C2, both summing nodes and the refe
 
 ## With Cc at 1.43 pF
 
-With Cc = 1.43 pF the nominal runs of the model bench gave 1.06 / 1.32 mV at typ (low power / fast speed), 1.84 / 1.48 mV at slow, 4.90 / 2.80 mV at slow_cold and 1.11 mV at fast and fast speed, and the fixed capacitor draw 1.08 mV at typ and fast speed (`signoff sim signoff/flowcal_adc.toml model`, schematic). The larger Cc made the memory larger. The settling bench shows the same memory as a slow tail in the point cycles that follow a large swing of the held level (`settling-excitations.md`), and copies of it show that the pin reference and the RC of C1's reference gates are not where it is kept (`point-cycle-load.md`).
+With Cc = 1.43 pF the nominal runs of the model bench gave 1.06 / 1.32 mV at typ (low power / fast speed), 1.84 / 1.48 mV at slow, 4.90 / 2.80 mV at slow_cold and 0.68 / 1.11 mV at fast (the fast, low-power figure from the clean-clone run of 8c71c24), and the fixed capacitor draw 1.08 mV at typ and fast speed (`signoff sim signoff/flowcal_adc.toml model`, schematic). The larger Cc made the memory larger. The settling bench shows the same memory as a slow tail in the point cycles that follow a large swing of the held level (`settling-excitations.md`), and copies of it show that the pin reference and the RC of C1's reference gates are not where it is kept (`point-cycle-load.md`).

@@ -12,4 +12,4 @@ No fix is made with the model. The options are a larger Cc, which the settling a
 
 ## With Cc at 1.43 pF
 
-After the design took Cc = 1.43 pF (`core-extracted-loop.md`), the model bench ran its 40 runs (`signoff sim signoff/flowcal_adc.toml model`, parameters from schematic stage simulations, the noise an estimate from .noise). The nominal runs gave 56.28 / 56.12 dB at typ (low power / fast speed), 56.08 / 55.94 dB at slow, 56.74 / 56.95 dB at slow_cold and 56.23 dB at fast and fast speed; the mismatch samples gave 55.73 to 57.28 dB, the lowest at slow and fast speed. So the larger Cc brought the worst figure from 55.19 to 55.73 dB, and the row still misses at slow by up to 0.27 dB. The fast corner's low-power nominal run was stopped before it ended and gave no figure.
+After the design took Cc = 1.43 pF (`core-extracted-loop.md`), the model bench ran its 40 runs (`signoff sim signoff/flowcal_adc.toml model`, parameters from schematic stage simulations, the noise an estimate from .noise). The nominal runs gave 56.28 / 56.12 dB at typ (low power / fast speed), 56.08 / 55.94 dB at slow, 56.74 / 56.95 dB at slow_cold and 56.23 dB at fast and fast speed; the mismatch samples gave 55.73 to 57.28 dB, the lowest at slow and fast speed. So the larger Cc brought the worst figure from 55.19 to 55.73 dB, and the row still misses at slow by up to 0.27 dB. The fast corner's low-power nominal run was stopped before it ended there; in the clean-clone run of 8c71c24, whose figures equal these, it gave 56.54 dB.
