@@ -129,16 +129,22 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row[-1]))
 
 
-def report_convert(data, args):
-    # codes against the ideal from the pin reference, on steady inputs only
-    lsb = 2 * args.vref / FULL_SCALE_CODES
+def steady_conversions(data, vdd, latency_cycles, steady_ns, vref):
+    """Each conversion of a steady input: edge, level, pin reference, code, ideal, error"""
+    lsb = 2 * vref / FULL_SCALE_CODES
     rows = []
-    for edge, vin, code in conversions(data, args.vdd, args.latency_cycles):
-        level = held_level(data, edge, args.steady_ns, lsb)
+    for edge, vin, code in conversions(data, vdd, latency_cycles):
+        level = held_level(data, edge, steady_ns, lsb)
         if level is not None:
-            reference = pin_reference(data, edge, args.vref)
+            reference = pin_reference(data, edge, vref)
             ideal = ideal_code(level, reference)
             rows.append((edge, level, reference, code, ideal, code - ideal))
+    return rows
+
+
+def report_convert(data, args):
+    # codes against the ideal from the pin reference, on steady inputs only
+    rows = steady_conversions(data, args.vdd, args.latency_cycles, args.steady_ns, args.vref)
     if len(rows) < args.expect:
         raise DataError('%d conversions on a steady input, %d expected' % (len(rows), args.expect))
     largest = worst(rows)

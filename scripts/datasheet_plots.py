@@ -43,17 +43,11 @@ def plot_spectrum(args):
 def plot_codes(args):
     # code error against the held input, ideal from the pin reference
     data = codes.read_wrdata(args.record, codes.COLUMNS)
-    lsb = 2 * args.vref / codes.FULL_SCALE_CODES
-    levels, errors = [], []
-    for edge, vin, code in codes.conversions(data, args.vdd, args.latency_cycles):
-        level = codes.held_level(data, edge, 200.0, lsb)
-        if level is None:
-            continue
-        ideal = codes.ideal_code(level, codes.pin_reference(data, edge, args.vref))
-        levels.append(level * 1e3)
-        errors.append(code - ideal)
-    if not levels:
+    rows = codes.steady_conversions(data, args.vdd, args.latency_cycles, 200.0, args.vref)
+    if not rows:
         raise codes.DataError('no conversion on a steady input in %s' % args.record)
+    levels = [row[1] * 1e3 for row in rows]
+    errors = [row[-1] for row in rows]
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.axhline(0, color='0.6', linewidth=0.8)
     axis.plot(levels, errors, 'o', color='0.2')
