@@ -46,7 +46,7 @@ Each binding row of the specification with its worst figure over the corners, fr
 | residue within 0.4 mV 24 ns into the amplifying phase, fast speed, worst corner | ≤ 0.4 mV | 0.832 mV (slow_cold) | extracted core; 0.077 mV on the schematic | missed extracted at slow_cold |
 | release to the first valid conversion, fast speed, every corner | ≤ 500 ns | 415.3 ns (slow, slow_cold) | whole circuit, schematic | met |
 | comparator offset at 3 sigma, no trim | ≤ 45 mV | 24.5 mV (slow) | schematic, 30 samples a corner | met |
-| supply power at fast speed, typical corner | ≤ 2.8 mW | 1.19 mW | whole circuit, schematic, reference excluded | met for the transistor circuit |
+| supply power at fast speed, typical corner | ≤ 2.8 mW | 1.19 mW | whole circuit, schematic, reference excluded | missed with the logic: about 3.4 mW in total, of which 1.19 mW is the transistor circuit (pending, logic_power) |
 | SNDR after calibration, worst corner | ≥ 56 dB | 55.73 dB (slow, fast speed, a mismatch sample) | model | missed |
 | model against transistors at the seven points, every corner | ≤ 0.6 mV | 4.90 mV (slow_cold, low power) | model and schematic | missed |
 | ten levels after calibration at typical, whole circuit | ≤ 2 LSB | 0.622 LSB | whole circuit, schematic | met |

@@ -14,6 +14,8 @@ flowcal_adc is a 10-bit cyclic ADC hard IP for IHP SG13G2. It converts a differe
 | clock, fast speed (`speed` = 1) | | 20 | | MHz |
 | clock, low power (`speed` = 0) | | 5 | | MHz |
 
+The figures hold for an input driven through 100 Ω per side with 2 pF at each pin, as in the testbenches. Bank A samples about 1 pF per side during the first clock cycle of each conversion, so your source must settle that load within the cycle.
+
 ## Ports
 
 | port | direction | function |
@@ -81,7 +83,7 @@ The extracted settling at slow_cold, the SNDR at slow and the model's agreement 
 | logic at 20 MHz | about 2.20 mW | OpenROAD power report of the globally routed logic with placement parasitics and an activity of 0.1, not a routed design |
 | total | about 3.4 mW | the two rows above |
 
-The specification's 2.8 mW row covers the transistor circuit, which meets it. The logic takes more than five times the 0.4 mW that the plan set aside, 1.72 mW of it in the flip-flops and the clock tree, so the total exceeds 2.8 mW until the logic's rarely loaded registers are clock gated (pending list, logic_power). The low-power mode was not run on the whole circuit; the OTA alone takes 0.26 mW there at typ (ota_gain bench).
+The 2.8 mW row covers the whole IP, logic included, so it is missed until the logic's power comes down (pending list, logic_power). The logic takes more than five times the 0.4 mW that the plan set aside, 1.72 mW of it in the flip-flops and the clock tree, so the total exceeds 2.8 mW until the logic's rarely loaded registers are clock gated (pending list, logic_power). The low-power mode was not run on the whole circuit; the OTA alone takes 0.26 mW there at typ (ota_gain bench).
 
 ## Curves
 
