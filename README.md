@@ -132,7 +132,7 @@ The models configuration still simulates the schematic core in every bench. A wh
 
 ### Run time
 
-The clean-clone `.ci/run` of commit 8c71c24 (a fresh `git clone` beside the shared documents, `CI=true`, an empty HOME, on this 8-core machine, nothing else running after its first minutes) took 73.5 minutes of wall time and 514 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time`). The tests and the logic runs passed, the models configuration ended SIGNOFF OPEN and the drawn core's configuration SIGNOFF OPEN, each with every failing item on the pending list and its planted faults caught. `make check` runs the two configurations side by side, the core's on two cores, so its 40 minutes of rows ran while the whole-circuit runs went on. The whole of CI stays far above the plan's 200 CPU-minutes and 45 minutes on 8 cores, and on a 2-core machine it would not finish in 120 minutes, so `ci_time` stays on the pending list.
+The clean-clone `.ci/run` of commit 490d626 (a fresh `git clone` beside the shared documents, `CI=true`, an empty HOME, on this 8-core machine, nothing else running) took 43.4 minutes of wall time and 298 CPU-minutes (user and system time of `.ci/run` and its children, from `/usr/bin/time`). The tests and the logic runs passed, the models configuration ended SIGNOFF OPEN (14 of 21 spec items) and the drawn core's configuration SIGNOFF OPEN (3 of 5), each with every failing item on the pending list and its planted faults caught; the figures read from its report (supply power, SNDR, model agreement, ten and four levels) equal those of 8c71c24 given above. The clean-clone run of 8c71c24, which shared the machine with another run for its first half hour, had recorded 73.5 minutes and 514 CPU-minutes; the difference is not traced. `make check` runs the two configurations side by side, the core's on two cores, so its rows run while the whole-circuit runs go on. The whole of CI stays above the plan's 200 CPU-minutes, and on a 2-core machine its 298 CPU-minutes would not finish in 120 minutes, so `ci_time` stays on the pending list.
 
 | run | CPU time, min |
 |---|---|
@@ -142,7 +142,8 @@ The clean-clone `.ci/run` of commit 8c71c24 (a fresh `git clone` beside the shar
 | settling (seven excitations, 1.8 µs), each corner | about 4.5 on the schematic, about 8 extracted |
 | model, its 40 runs | about 115 |
 | signoff/mdac_core.toml, whole run | about 70, from the same runs made one at a time before the clean-clone run (the run-wide figure is not split by configuration) |
-| whole `.ci/run`, clean clone of 8c71c24 | 514, against the plan's budget of 200 |
+| whole `.ci/run`, clean clone of 490d626 | 298 (43.4 minutes of wall time), against the plan's budget of 200 |
+| whole `.ci/run`, clean clone of 8c71c24 | 514 (73.5 minutes, the machine shared for its first half hour), against the plan's budget of 200 |
 
 ## Using the project
 
